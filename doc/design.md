@@ -1,0 +1,95 @@
+# alongcal: how the first cut is built
+
+This page is the implementation's own contract: cell ports, signal names, clocking and the
+conventions every cell and bench follows. The plan it implements is the alongcal
+architecture (sections cited by number); the specification's rows are in
+`signoff/alongcal.limits.toml`.
+
+## Conventions
+
+- Supply `vdd` (from the corner: 1.08 / 1.2 / 1.32 V) and `vss` (0 V). Only the 1.2 V MOS
+  devices `sg13_lv_nmos` and `sg13_lv_pmos`, `rppd` and `cap_cmim`.
+- Logic is 0 / vdd. Every switch cell takes one active-high enable and makes its own
+  complement, unless the cell says otherwise.
+- Differential signals are `NAMEp` / `NAMEn`; a normalized unit is 13.33 mV differential on
+  internal nodes (Vref/60, architecture section 1) and 53.3 mV at the input.
+- Voltages: input common mode 0.6 V; `vrefp` 1.0 V and `vrefn` 0.2 V from the bench through
+  50 ohm and 2 nH; `vcm` 0.6 V (ladder middle tap), also the output common mode of both OTAs;
+  `vcmi` 0.353 V (ladder tap 23 R above vrefn), the OTA input (summing node) common mode.
+
+## Leaf cells (xschem, `cells/NAME.sch` and `cells/NAME.sym`)
+
+| cell | ports, in this order | job |
+|---|---|---|
+| bias | vdd vss hs ib1 ib2 | beta multiplier on rppd with a start-up leg that lets go; `ib1`, `ib2` sink the OTA1 and OTA2 reference currents (drawn from each OTA's PMOS diode); x4 legs switched by hs |
+| ota | vdd vss inp inn outp outn ib vcmo hs | one-stage OTA after the source paper's section 4.1, PMOS input pair at about vcmi, NMOS loads with rppd local CMFB switched R (hs 1) / 4R (hs 0), output common mode held at `vcmo` by its own loop. `ib` is the bias current input |
+| bootsw | vdd vss in out en | bootstrapped input switch, one per side, on while `en` is high |
+| dac1 | see below | 17 differential elements of one cap_cmim unit (100 fF) per half, each unit its own instance, with their switches |
+| cf1 | vdd vss a b rst | Cf1 = 24 Cu as 24 unit instances between a and b, with the reset switch across it (on while rst is high) |
+| elemmux | see below | thermometer onto the in-service elements, chop drives of j and the reference, neutral drives in reset |
+| latch | vdd vss inp inn refp refn ck q qb | double-pair dynamic latch with SR hold: resets while ck is low, decides (inp - inn) > (refp - refn) at the ck rising edge; q and qb change only at that edge |
+| ladder | vrefp vrefn vss vcm vcmi tm15 .. tm1 tp1 .. tp15 | rppd string 45R + 30R + 45R (R about 700 ohm): tap `tpK` / `tmK` at vcm +/- K x 6.67 mV; `vcmi` 23 R above vrefn; vrefp, vrefn, vcm and vcmi decoupled over 5 pF each to vss |
+| clkgen | vdd vss clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d | see Clocking |
+| dac2 | vdd vss d[14:0] (as d0 .. d14) tm15 .. tp15 dacp dacn | static tap multiplexer: `dacp` = tap y, `dacn` = tap -y, y = 2 popcount(d) - 15 |
+| tgate | vdd vss a b en | transmission gate with its own inverter, for the biquad |
+
+## Levels (hand-written SPICE, `spice/NAME.spice`)
+
+- `int1`: bootsw x2, dac1, cf1 x2 (one per side), elemmux, ota. Ports:
+  `vdd vss inp inn vrefp vrefn vcm vcmi ib hs ph1 ph1e ph2 par rst d0..d14 cal0..cal15 i1p i1n`.
+- `biquad`: ota, tgate, cap_cmim C1, C2 and Cf pairs, dac2. Ports:
+  `vdd vss i1p i1n vcm vcmi ib hs ph1 ph1e ph2 ph1p0 ph1p1 ph2p0 ph2p1 rst d0..d14 taps wp wn`.
+- `quantizer`: ladder, 15 latch for d0..d14 (d_k decides W > threshold t_k = 2k - 14 units:
+  refp = tap t_k, refn = tap -t_k), one latch for par (inp = par, inn = parb, refp = refn = vcm).
+- `alongcal` (top): `vdd vss inp inn vrefp vrefn clk hs rstn cal0..cal15 d0..d14 par_q clk_d`.
+
+## Clocking (clkgen)
+
+Period n starts at the rising edge of `clk`. `clk` high makes ph1, `clk` low makes ph2.
+
+| signal | edge rules |
+|---|---|
+| ph1 | high inside clk high; rises at least 3 ns after ph2 falls |
+| ph1e | rises with ph1, falls at least 1.5 ns before ph1 (top-plate switches open first) |
+| ph2 | high inside clk low; rises at least 10 ns after ph1 falls (quantizer and elemmux settle first) |
+| par, parb | par(n) is constant from the rise of ph1(n) to the fall of ph2(n) and alternates each period; it changes only between ph2 fall and ph1 rise; par = 0 in reset and in the first period after release |
+| ph1p0, ph1p1, ph2p0, ph2p1 | ph1 and ph2 gated by par = 0 and par = 1 (biquad paths) |
+| rst | high while rstn is low; released at a rising edge of clk, so codes start at the first ph1 after release (architecture section 2, Reset) |
+| clk_d | ph2 delayed by a few ns: the calibration engine samples d and par_q on its rising edge (architecture section 3, R2) |
+
+The quantizer's latches take `ck = not ph1`: they decide at the ph1 fall and hold d and par_q
+until the next ph1 fall.
+
+## DAC1 and elemmux
+
+Element e = 0 .. 15 rotate; element 16 is the reference. Each element has a p half (its
+bottom plate `bp<e>`) and an n half (`bn<e>`); all p-half top plates join at `topp`, all n-half
+top plates at `topn` (the first integrator's summing-node side of the array, switched to vcmi
+in ph1e and to the OTA inputs in ph2).
+
+Drives, per element e, from elemmux to dac1, all logic:
+- `in<e>`: bottom plates on the input buses (`busp`, `busn`) — in-service elements in ph1;
+- `cm<e>`: bottom plates on vcm — j and the reference in ph1, and every element in reset;
+- `up<e>`: p half to vrefp, n half to vrefn (+1) — in ph2;
+- `dn<e>`: p half to vrefn, n half to vrefp (-1) — in ph2.
+At most one is high at a time; all four low in the gaps.
+
+Element rule (architecture section 2): element i of the sixteen is thermometer bit k = i when
+i < j and k = i - 1 when i > j; in-service element i takes up when d[k] = 1, dn when d[k] = 0.
+Element j: cm in ph1; in ph2 up when par = 0, dn when par = 1. The reference: cm in ph1; in ph2
+the opposite of j. cal_sel is latched in elemmux while ph1 is high and held from the ph1 fall
+on: the engine may change it in ph2 and the drives follow from the next ph1.
+
+Sign: with d all 1 (y = +15) the DAC pulls I1 down by 15 x 2.5 units: I1(n+1) = I1(n) +
+2.5 (x(n) - y(n)).
+
+## Benches
+
+Plain ngspice decks in `benches/`, each run by `signoff sim signoff/alongcal.toml BENCH
+--corner tt`. Each deck takes `{vdd}` and, where a row sets it, `{hs}`; `set num_threads=1`;
+`.options method=gear reltol=1e-4` come from the configuration. References and clock come
+from ideal sources behind 50 ohm and 2 nH; clock edges 1 ns; the core starts from reset
+(rstn low for two clock periods with the clock running). A bench prints `name = number`, and
+prints a failing figure when the circuit did not do what the figure assumes.
+
+Periods: hs 1: T = 390.625 ns (2.56 MHz); hs 0: T = 1562.5 ns (640 kHz).
