@@ -29,7 +29,7 @@ N_START, N_MEAS = 64, 256
 ADD = 0.05               # the bench copy's extra capacitance, in units of the element's cap
 # element j's halves: unit caps between its bottom plates and the top-plate buses, by their
 # hierarchical names in the flattened core (the dac1 cell's instance names)
-DAC = "xdut.xint1.xdac1"
+DAC = "xdut.xint1.xdac"
 
 
 def spiceinit(run):

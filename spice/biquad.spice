@@ -18,9 +18,10 @@
 * different times (I1 in ph1, y from the ph1 fall on) and one floating capacitor cannot
 * subtract them.
 *
-* Reset (design review R3): rst shorts CfA and CfB; the clocks keep running, so C1 and the
-* C2 caps hold the cleared I1 and the reset code; the summing nodes' common mode returns to vcmi
-* through the top-plate sampling within a few periods of release.
+* Reset (design review R3): rst puts both summing nodes on vcmi and shorts the outputs (the
+* output-CM loop holds them at vcm). The clocks keep running and par stays 0 in reset, so CfA
+* (ph1) and CfB (ph2) each take, once a period, no differential charge and exactly the
+* common-mode charge of operation; C1 and the C2 caps sample the cleared I1 and the reset code.
 *
 * Switches: top plates and the summing-node side of Cf sit at vcmi (0.35 V), where one NMOS at
 * full gate drive conducts well at ss_cold; bottom plates and Cf's output side swing about 0.6 V
@@ -109,8 +110,6 @@ xsgap1 vdd vss gap wp ph1p0 tgate
 xsgap2 vdd vss gap wp ph2p1 tgate
 xsgan1 vdd vss gan wn ph1p0 tgate
 xsgan2 vdd vss gan wn ph2p1 tgate
-xrfap vdd vss fap gap rst tgate
-xrfan vdd vss fan gan rst tgate
 * CfB: in the loop in ph1p1 and ph2p0
 xcfbp fbp gbp cap_cmim w=12.8e-6 l=12.8e-6
 xcfbn fbn gbn cap_cmim w=12.8e-6 l=12.8e-6
@@ -122,6 +121,8 @@ xsgbp1 vdd vss gbp wp ph1p1 tgate
 xsgbp2 vdd vss gbp wp ph2p0 tgate
 xsgbn1 vdd vss gbn wn ph1p1 tgate
 xsgbn2 vdd vss gbn wn ph2p0 tgate
-xrfbp vdd vss fbp gbp rst tgate
-xrfbn vdd vss fbn gbn rst tgate
+* ---- reset: summing nodes to vcmi (NMOS at 0.35 V), outputs shorted (transmission gate)
+xmrsa sa rst vcmi vss sg13_lv_nmos w=1u l=0.13u
+xmrsb sb rst vcmi vss sg13_lv_nmos w=1u l=0.13u
+xrsw vdd vss wp wn rst tgate
 .ends biquad

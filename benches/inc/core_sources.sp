@@ -7,6 +7,12 @@
 * at the next rising edge, 4 T, which starts period n = 0 (ph1 first).
 .include spice/alongcal.spice
 
+* Solver and tolerance for the whole core (doc/notes/whole-core-solver.md): KLU, because
+* Sparse 1.3 stopped with 'timestep too small' at the reference's series node; reltol 1e-3,
+* because the whole core's figures (a 200-code mean, an fs/2 estimate) need far less than the
+* settling benches' 1e-4 and the run budget (design review R11) does not fit 1e-4.
+.options klu reltol=1e-3
+
 .param T = {hs > 0.5 ? 390.625e-9 : 1562.5e-9}
 .param trel = {3.25 * T}
 .param t0 = {4 * T}

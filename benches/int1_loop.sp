@@ -1,0 +1,122 @@
+* int1_loop: loop gain of OTA1 in its loaded network, ph1 and ph2, hs from the row
+* (alongcal architecture, section 4; design review R7). The loop is broken at the OTA outputs
+* by double injection (a series voltage source, then a shunt current source, each its own AC run);
+* the loop gain T = -H Z2 / (Z1 + Z2) is solved from the two runs, so both
+* sides keep their loads. pm_deg is the worse phase; 0 when |T| never falls through 1, or when
+* either copy's output common mode is off vcm by over 50 mV. The OTA's own input capacitance
+* (about 0.3 pF) is the only other load on the summing node.
+vdd vdd 0 {vdd}
+vhs hs 0 {hs*vdd}
+vcm vcm 0 0.6
+vci vcmi 0 0.353
+* each OTA1 copy takes ib1 from a bias generator of its own; ib2 sinks into a diode like OTA2's
+xb1 vdd 0 hs ib1 ibx1 bias
+xb2 vdd 0 hs ib2 ibx2 bias
+xd1 ibx1 ibx1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
+xd2 ibx2 ibx2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
+
+* ---- ph2: Cf1 = 2.4 pF per side from output to summing node, 17 x 100 fF of DAC top plates on it
+x2 vdd 0 s2p s2n o2p o2n ib2 vcm hs ota
+vj2p o2p f2p dc 0 ac {vac/2}
+vj2n o2n f2n dc 0 ac {-vac/2}
+ij2p 0 f2p dc 0 ac {iac/2}
+ij2n 0 f2n dc 0 ac {-iac/2}
+cf2p f2p s2n 2.4p
+cf2n f2n s2p 2.4p
+cd2p s2p 0 1.7p
+cd2n s2n 0 1.7p
+* DC only: summing nodes at vcmi with the differential output fed back (open above a few kHz)
+bd2p d2p 0 v='v(vcmi)-0.5*(v(f2p)-v(f2n))'
+bd2n d2n 0 v='v(vcmi)+0.5*(v(f2p)-v(f2n))'
+ld2p d2p s2p 1e6
+ld2n d2n s2n 1e6
+
+* ---- ph1: DAC top plates off the summing node; the output carries the biquad's C1 and C2
+x1 vdd 0 s1p s1n o1p o1n ib1 vcm hs ota
+vj1p o1p f1p dc 0 ac {vac/2}
+vj1n o1n f1n dc 0 ac {-vac/2}
+ij1p 0 f1p dc 0 ac {iac/2}
+ij1n 0 f1n dc 0 ac {-iac/2}
+cf1p f1p s1n 2.4p
+cf1n f1n s1p 2.4p
+cl1p f1p 0 0.5p
+cl1n f1n 0 0.5p
+bd1p d1p 0 v='v(vcmi)-0.5*(v(f1p)-v(f1n))'
+bd1n d1n 0 v='v(vcmi)+0.5*(v(f1p)-v(f1n))'
+ld1p d1p s1p 1e6
+ld1n d1n s1n 1e6
+
+.param vac=0 iac=0
+.control
+set num_threads=1
+op
+let cm1 = (v(o1p)+v(o1n))/2
+let cm2 = (v(o2p)+v(o2n))/2
+echo out_cm_ph1 = $&cm1
+echo out_cm_ph2 = $&cm2
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 10k 10g
+let vo1a = v(o1p)-v(o1n)
+let vf1a = v(f1p)-v(f1n)
+let ip1a = i(vj1p)-i(vj1n)
+let vo2a = v(o2p)-v(o2n)
+let vf2a = v(f2p)-v(f2n)
+let ip2a = i(vj2p)-i(vj2n)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 10k 10g
+let vf1b = v(f1p)-v(f1n)
+let ip1b = i(vj1p)-i(vj1n)
+let vf2b = v(f2p)-v(f2n)
+let ip2b = i(vj2p)-i(vj2n)
+let d1 = ac1.ip1a*vf1b - ac1.vf1a*ip1b
+let t1 = -((ac1.ip1a*vf1b - ac1.vo1a*ip1b)/d1)*(ac1.vf1a/ac1.ip1a)/(vf1b*(ac1.vf1a-ac1.vo1a)/d1 + ac1.vf1a/ac1.ip1a)
+let d2 = ac1.ip2a*vf2b - ac1.vf2a*ip2b
+let t2 = -((ac1.ip2a*vf2b - ac1.vo2a*ip2b)/d2)*(ac1.vf2a/ac1.ip2a)/(vf2b*(ac1.vf2a-ac1.vo2a)/d2 + ac1.vf2a/ac1.ip2a)
+let m1 = mag(t1)
+let m2 = mag(t2)
+let p1 = 180/pi*cph(t1)
+let p2 = 180/pi*cph(t2)
+let f = frequency
+* first crossing of |T| = 1 from above; pm = 180 + phase there (0 when no crossing)
+let n = length(f)
+let pm1 = 0
+let fu1 = 0
+let pm2 = 0
+let fu2 = 0
+let k = 1
+while k < n
+  if m1[k-1] >= 1 and m1[k] < 1 and fu1 = 0
+    let a = (log(m1[k-1]))/(log(m1[k-1])-log(m1[k]))
+    let fu1 = real(f[k-1]) + a*(real(f[k])-real(f[k-1]))
+    let pm1 = 180 + p1[k-1] + a*(p1[k]-p1[k-1])
+  end
+  if m2[k-1] >= 1 and m2[k] < 1 and fu2 = 0
+    let a = (log(m2[k-1]))/(log(m2[k-1])-log(m2[k]))
+    let fu2 = real(f[k-1]) + a*(real(f[k])-real(f[k-1]))
+    let pm2 = 180 + p2[k-1] + a*(p2[k]-p2[k-1])
+  end
+  let k = k + 1
+end
+let t0_1 = db(m1[0])
+let t0_2 = db(m2[0])
+echo t0_ph1_db = $&t0_1
+echo t0_ph2_db = $&t0_2
+echo fu_ph1_hz = $&fu1
+echo fu_ph2_hz = $&fu2
+echo pm_ph1 = $&pm1
+echo pm_ph2 = $&pm2
+let pmw = pm1
+if pm2 < pm1
+  let pmw = pm2
+end
+* a copy whose output common mode is off by over 50 mV is not at its operating point
+if abs(op1.cm1 - 0.6) > 0.05 or abs(op1.cm2 - 0.6) > 0.05
+  let pmw = 0
+end
+echo pm_deg = $&pmw
+.endc
+.end

@@ -1,0 +1,177 @@
+"""The first integrator's leaf cells (bootsw, cf1, dac1, elemmux) as xschem schematics and symbols.
+
+Generator: it writes cells/NAME.sch and cells/NAME.sym (or into $CELLS_OUT); edit this file, not them."""
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sch import Cell  # noqa: E402
+OUT = os.environ.get("CELLS_OUT", os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")) + "/"
+CU = "8.2e-6"   # unit cap_cmim side
+
+# ------------------------------------------------------------------ bootsw
+c = Cell("bootsw", [
+ "bootsw: bootstrapped input switch, one per side, on while en is high (alongcal implementation contract, Leaf cells).",
+ "After the source paper, section 4.3 and figure 11: while en is low the boost cap cb charges to vdd (q to vss, p to vdd);",
+ "while en is high cb sits between the input and the gate g of the main switch ms, so ms sees vgs = vdd whatever the input.",
+ "No gate-source or gate-drain exceeds vdd: mg0 shields mg1 from the boosted gate, and mx2 lets x follow the input.",
+ "Load: the input bus busp or busn, 15 in-service unit caps (1.5 pF) and the switch parasitics, tracked in ph1.",
+])
+for p, d in [("vdd", "inout"), ("vss", "inout"), ("in", "inout"), ("out", "inout"), ("en", "in")]:
+    c.port(p, d)
+c.nmos("MI1", "enb", "en", "vss", "vss", "0.5u", "0.13u", "inverter: enb drives mq0 and mg1")
+c.pmos("MI2", "vdd", "en", "enb", "vdd", "1u", "0.13u", "inverter pull-up, twice the NMOS width")
+c.nmos("MS", "out", "g", "in", "vss", "8u", "0.13u", "main switch: about 200 ohm at vgs 0.95 V, ss_cold: 0.4 ns against 1.8 pF, and flat with the input")
+c.nmos("MQ0", "q", "enb", "vss", "vss", "1u", "0.13u", "off phase: cap bottom to vss")
+c.nmos("MQ1", "q", "g", "in", "vss", "2u", "0.13u", "on phase: cap bottom to the input, gate boosted like ms")
+c.pmos("MP0", "vdd", "g", "p", "p", "1u", "0.13u", "off phase: cap top to vdd while g is low; well on p, the highest node")
+c.pmos("MPG", "p", "x", "g", "p", "2u", "0.13u", "on phase: cap top onto g; well on p")
+c.nmos("MG0", "g", "vdd", "k", "vss", "1u", "0.13u", "shield: gate at vdd keeps mg1's drain below vdd when g is boosted")
+c.nmos("MG1", "k", "enb", "vss", "vss", "1u", "0.13u", "off phase: pulls g to vss through mg0 in about 1 ns")
+c.pmos("MX0", "vdd", "en", "x", "vdd", "0.5u", "0.13u", "off phase: x at vdd holds mpg off")
+c.nmos("MX1", "x", "en", "q", "vss", "0.5u", "0.13u", "turn-on: pulls x to q (still at vss) so mpg starts conducting")
+c.nmos("MX2", "x", "g", "q", "vss", "0.5u", "0.13u", "once g is boosted x follows the input fully: mpg's vgs stays at -vdd")
+c.cap("CB", "p", "q", "13e-6", "13e-6", "boost cap 255 fF, ten times the gate load on g (about 25 fF): the boost is 0.91 vdd")
+c.write_sch(OUT + "bootsw.sch", cols=5); c.write_sym(OUT + "bootsw.sym")
+
+# ------------------------------------------------------------------ cf1
+c = Cell("cf1", [
+ "cf1: first-integrator feedback capacitor of one side, Cf1 = 24 Cu = 2.4 pF between a (summing node) and b (OTA output),",
+ "with its reset switch, on while rst is high, from the summing-node plate to vr (vcmi): with the OTA outputs shorted in reset (int1), it clears the",
+ "differential charge and leaves the common-mode charge of operation (alongcal implementation contract, Leaf cells; design review R3).",
+ "Cf1/Cs = 24/15 sets I1's scale at 13.33 mV a unit (alongcal architecture, section 1). Each unit is its own instance, so",
+ "each carries its own mismatch draw; top plates (c0) on the summing node, bottom plates (c1) on the driven OTA output.",
+])
+for p, d in [("vdd", "inout"), ("vss", "inout"), ("a", "inout"), ("b", "inout"), ("rst", "in"), ("vr", "in")]:
+    c.port(p, d)
+c.nmos("MR", "a", "rst", "vr", "vss", "1u", "0.13u", "reset NMOS: a and vr both sit near vcmi (0.35 V), where one NMOS at full gate drive conducts well (about 3 kohm at ss_cold: 7 ns against 2.4 pF); off in operation")
+for i in range(24):
+    c.cap("C%d" % i, "a", "b", CU, CU, "unit %d of 24: 8.2 um square, 102 fF" % i)
+c.write_sch(OUT + "cf1.sch", cols=6); c.write_sym(OUT + "cf1.sym")
+
+# ------------------------------------------------------------------ dac1
+c = Cell("dac1", [
+ "dac1: the first DAC and input sampler, 17 differential elements of one unit cap_cmim (Cu 102 fF, 8.2 um square) per half.",
+ "Elements 0..15 rotate, 16 is the reference. Each unit is its own instance. Top plates: p halves on topp, n halves on topn;",
+ "topp/topn go to vcmi in ph1e and to the summing nodes sump/sumn in ph2 (bottom-plate sampling: ph1e opens first).",
+ "Bottom plates bp<e> and bn<e> each have two switches to two shared rails, chosen by the element's drive v<e> (vb<e> its complement):",
+ "v = 1: bp to busp and bn to busn; v = 0: bp to rbp and bn to rbn. So each bottom plate is on exactly one rail at any time.",
+ "The rails carry the phase: busp is the input (bootsw, ph1), vrefp (ph2) or vcm (reset); rbp is vcm (ph1 and reset) or vrefn (ph2);",
+ "busn is the input, vrefn (ph2) or vcm (reset); rbn is vcm (ph1 and reset) or vrefp (ph2).",
+ "Hence v = 1 means: in service in ph1, +1 in ph2 (p half to vrefp, n half to vrefn); v = 0: on vcm in ph1, -1 in ph2.",
+ "elemmux makes v: ph1 in service 1, j and reference 0; ph2 the code bit, j not par, reference par; settled before ph2 rises.",
+ "Rail switches are gated by g2 = ph2 and not rst (g2b its complement), h1b = not (ph1 or rst), rstb = not rst, from elemmux;",
+ "g2 comes two gates after ph2, so at the end of ph2 the top plates (ph2 itself) let go before the rails do.",
+])
+ports = ["vdd", "vss", "vrefp", "vrefn", "vcm", "vcmi", "busp", "busn", "sump", "sumn", "ph1e", "ph2", "g2", "g2b", "h1b", "rstb"]
+dirs = {"vdd": "inout", "vss": "inout", "vrefp": "inout", "vrefn": "inout", "vcm": "inout", "vcmi": "inout",
+        "busp": "inout", "busn": "inout", "sump": "inout", "sumn": "inout"}
+for p in ports:
+    c.port(p, dirs.get(p, "in"))
+for e in range(17):
+    c.port("v%d" % e, "in")
+for e in range(17):
+    c.port("vb%d" % e, "in")
+# top plates
+c.nmos("MT1P", "topp", "ph1e", "vcmi", "vss", "4u", "0.13u", "topp to vcmi in ph1e: 1.1 kohm at 0.35 V, ss_cold: 2 ns against 1.8 pF; opens first")
+c.nmos("MT1N", "topn", "ph1e", "vcmi", "vss", "4u", "0.13u", "topn to vcmi in ph1e, as mt1p")
+c.nmos("MT2P", "topp", "ph2", "sump", "vss", "8u", "0.13u", "topp to the summing node in ph2: 550 ohm, ss_cold: its pole sits at 20 times OTA1's closed-loop bandwidth")
+c.nmos("MT2N", "topn", "ph2", "sumn", "vss", "8u", "0.13u", "topn to the summing node in ph2, as mt2p")
+# rails
+c.pmos("MRA1P", "vrefp", "g2b", "busp", "vdd", "16u", "0.13u", "busp to vrefp in ph2: 180 ohm at 1.0 V, ss_cold, against up to 1.9 pF: 0.35 ns")
+c.pmos("MRA2P", "vcm", "rstb", "busp", "vdd", "2u", "0.3u", "busp to vcm in reset only (holds the rail)")
+c.nmos("MRB1P", "rbp", "g2", "vrefn", "vss", "16u", "0.13u", "rbp to vrefn in ph2: 110 ohm at 0.2 V, ss_cold")
+c.pmos("MRB2P", "vcm", "h1b", "rbp", "vdd", "8u", "0.3u", "rbp to vcm in ph1 and reset: 5.7 kohm at 0.6 V, ss_cold (PMOS, L 0.3u); j and reference, 250 fF: 1.4 ns")
+c.nmos("MRA1N", "busn", "g2", "vrefn", "vss", "16u", "0.13u", "busn to vrefn in ph2, as mrb1p")
+c.pmos("MRA2N", "vcm", "rstb", "busn", "vdd", "2u", "0.3u", "busn to vcm in reset only")
+c.pmos("MRB1N", "vrefp", "g2b", "rbn", "vdd", "16u", "0.13u", "rbn to vrefp in ph2, as mra1p")
+c.pmos("MRB2N", "vcm", "h1b", "rbn", "vdd", "8u", "0.3u", "rbn to vcm in ph1 and reset, as mrb2p")
+for e in range(17):
+    tag = "reference element" if e == 16 else "element %d" % e
+    c.cap("CP%d" % e, "topp", "bp%d" % e, CU, CU, "%s, p half: unit cap, top on topp" % tag)
+    c.cap("CN%d" % e, "topn", "bn%d" % e, CU, CU, "%s, n half: unit cap, top on topn" % tag)
+    c.nmos("MAP%dN" % e, "busp", "v%d" % e, "bp%d" % e, "vss", "4u", "0.3u",
+           "bp%d to busp (v = 1): transmission gate, L 0.3u for mid-rail; 6.5 kohm worst at 0.6 V, ss_cold: 0.65 ns on Cu" % e)
+    c.pmos("MAP%dP" % e, "busp", "vb%d" % e, "bp%d" % e, "vdd", "4u", "0.3u", "its PMOS: the input's upper half and vrefp")
+    c.nmos("MBP%dN" % e, "rbp", "vb%d" % e, "bp%d" % e, "vss", "2u", "0.5u",
+           "bp%d to rbp (v = 0): rbp is only vcm or vrefn, one NMOS suffices; L 0.5u: 17 kohm at 0.6 V, ss_cold (1.7 ns on Cu); small, its channel charge kicks the floating plates when v moves" % e)
+    c.nmos("MAN%dN" % e, "busn", "v%d" % e, "bn%d" % e, "vss", "4u", "0.3u", "bn%d to busn (v = 1): transmission gate as for bp%d" % (e, e))
+    c.pmos("MAN%dP" % e, "busn", "vb%d" % e, "bn%d" % e, "vdd", "4u", "0.3u", "its PMOS")
+    c.pmos("MBN%dP" % e, "rbn", "v%d" % e, "bn%d" % e, "vdd", "2u", "0.3u",
+           "bn%d to rbn (v = 0): rbn is only vcm or vrefp, one PMOS suffices; 23 kohm at 0.6 V, ss_cold (2.3 ns on Cu); small, as mbp%dn" % (e, e))
+c.write_sch(OUT + "dac1.sch", cols=8); c.write_sym(OUT + "dac1.sym")
+
+# ------------------------------------------------------------------ elemmux
+c = Cell("elemmux", [
+ "elemmux: element drives for dac1 (alongcal architecture, section 2, element rule; implementation contract, DAC1 and elemmux).",
+ "cal0..cal15 (one-hot, j = the element under calibration) are latched while ph1 is high and held from the ph1 fall: s<e>, sb<e>.",
+ "A Manchester chain makes t<e> = (j >= e) from s, t<16> = 0; tb<e> is its complement.",
+ "Element e's drive v<e> is a pass-gate mux, one of three sources on at a time: the code line dp<e> while t<e+1> (j > e, k = e);",
+ "the line dp<e-1> while not t<e> (j < e, k = e - 1); the chop line q2 while s<e> (e = j). vb<e> is its buffered complement.",
+ "dp<k> is d<k> outside ph1 and 1 in ph1, and q2 = not (ph1 or par): so in ph1 the in-service elements read 1 (input bus) and j reads 0",
+ "(vcm); in ph2 element i reads its code bit, j reads not par and the reference (v16) reads par. d settles 5 ns after the ph1 fall,",
+ "the drives follow within about 1 ns, well before ph2 rises 10 ns after the ph1 fall.",
+ "Reset is done on dac1's rails (every rail on vcm): g1 = ph1 and not rst enables the bootstrapped switches,",
+ "g2 = ph2 and not rst the reference rails, h1b = not (ph1 or rst) the vcm rails; rstb = not rst.",
+])
+for p in ["vdd", "vss"]:
+    c.port(p, "inout")
+for p in ["ph1", "ph2", "par", "rst"] + ["d%d" % k for k in range(15)] + ["cal%d" % e for e in range(16)]:
+    c.port(p, "in")
+for p in ["g1", "g2", "g2b", "h1b", "rstb"] + ["v%d" % e for e in range(17)] + ["vb%d" % e for e in range(17)]:
+    c.port(p, "out")
+
+def inv(n, a, y, wn, wp, why):
+    c.nmos(n + "N", y, a, "vss", "vss", wn, "0.13u", why)
+    c.pmos(n + "P", "vdd", a, y, "vdd", wp, "0.13u", "its pull-up")
+def nor2(n, a, b, y, wn, wp, why):
+    c.nmos(n + "NA", y, a, "vss", "vss", wn, "0.13u", why)
+    c.nmos(n + "NB", y, b, "vss", "vss", wn, "0.13u", "second pull-down")
+    c.pmos(n + "PA", "vdd", a, n.lower() + "m", "vdd", wp, "0.13u", "series pull-up, twice the width")
+    c.pmos(n + "PB", n.lower() + "m", b, y, "vdd", wp, "0.13u", "series pull-up")
+def nand2(n, a, b, y, wn, wp, why):
+    c.nmos(n + "NA", y, a, n.lower() + "m", "vss", wn, "0.13u", why)
+    c.nmos(n + "NB", n.lower() + "m", b, "vss", "vss", wn, "0.13u", "series pull-down")
+    c.pmos(n + "PA", "vdd", a, y, "vdd", wp, "0.13u", "parallel pull-up")
+    c.pmos(n + "PB", "vdd", b, y, "vdd", wp, "0.13u", "parallel pull-up")
+
+inv("MI1", "ph1", "ph1b", "1u", "2u", "ph1b: drives 15 line gates, 16 latch gates and two gates, about 60 fF")
+inv("MI2", "rst", "rstb", "0.3u", "0.6u", "rstb: two reset rail switches")
+nor2("MG1", "ph1b", "rst", "g1", "0.5u", "1u", "g1 = ph1 and not rst: the two bootsw enables")
+inv("MI3", "ph2", "ph2b", "0.5u", "1u", "ph2b")
+nor2("MG2", "ph2b", "rst", "g2", "1u", "4u", "g2 = ph2 and not rst: two 16u rail NMOS gates, about 45 fF; two gates after ph2")
+inv("MI4", "g2", "g2b", "1u", "2u", "g2b: two 16u rail PMOS gates, one gate later still")
+nor2("MH1", "ph1", "rst", "h1b", "0.5u", "2u", "h1b = not (ph1 or rst): two vcm rail PMOS gates")
+nor2("MQ2", "ph1", "par", "q2", "0.5u", "1u", "q2 = not ph1 and not par: element j's source (0 in ph1, not par in ph2)")
+nand2("MR1", "ph1b", "par", "vb16", "1u", "1u", "vb16 = not (not ph1 and par): the reference's complement drive")
+inv("MR2", "vb16", "v16", "1u", "2u", "v16: 0 in ph1 (vcm), par in ph2, opposite to j; drives 12 um of switch gate")
+for k in range(15):
+    c.nmos("MD%dN" % k, "d%d" % k, "ph1b", "dp%d" % k, "vss", "1u", "0.13u", "line dp%d: passes d%d outside ph1" % (k, k))
+    c.pmos("MD%dP" % k, "d%d" % k, "ph1", "dp%d" % k, "vdd", "1u", "0.13u", "its PMOS")
+    c.pmos("MD%dU" % k, "vdd", "ph1b", "dp%d" % k, "vdd", "1u", "0.13u", "holds dp%d at 1 in ph1: in-service elements on the input bus" % k)
+for e in range(16):
+    c.nmos("ML%dN" % e, "cal%d" % e, "ph1", "s%d" % e, "vss", "0.3u", "0.13u", "latch %d: transparent while ph1 is high" % e)
+    c.pmos("ML%dP" % e, "cal%d" % e, "ph1b", "s%d" % e, "vdd", "0.3u", "0.13u", "its PMOS")
+    c.nmos("ML%dIN" % e, "sb%d" % e, "s%d" % e, "vss", "vss", "0.3u", "0.13u", "sb%d = not s%d" % (e, e))
+    c.pmos("ML%dIP" % e, "vdd", "s%d" % e, "sb%d" % e, "vdd", "0.6u", "0.13u", "its pull-up")
+    c.nmos("ML%dKN" % e, "s%d" % e, "sb%d" % e, "vss", "vss", "0.15u", "1u", "keeper: L 1u, a tenth of the pass gate, holds s%d through ph2" % e)
+    c.pmos("ML%dKP" % e, "vdd", "sb%d" % e, "s%d" % e, "vdd", "0.15u", "1u", "keeper pull-up, as weak")
+c.nmos("MC15N", "t15", "sb15", "vss", "vss", "0.3u", "0.13u", "t15 = s15 (j >= 15)")
+c.pmos("MC15P", "vdd", "sb15", "t15", "vdd", "0.6u", "0.13u", "its pull-up")
+for e in range(14, 0, -1):
+    c.pmos("MC%dU" % e, "vdd", "sb%d" % e, "t%d" % e, "vdd", "0.5u", "0.13u", "chain: t%d to 1 where j = %d" % (e, e))
+    c.nmos("MC%dN" % e, "t%d" % (e + 1), "sb%d" % e, "t%d" % e, "vss", "0.5u", "0.13u", "chain: t%d = t%d where j is not %d; 15 stages settle in ns, ph1 lasts 190 ns" % (e, e + 1, e))
+    c.pmos("MC%dP" % e, "t%d" % (e + 1), "s%d" % e, "t%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
+for e in range(1, 16):
+    c.nmos("MT%dN" % e, "tb%d" % e, "t%d" % e, "vss", "vss", "0.3u", "0.13u", "tb%d = not t%d" % (e, e))
+    c.pmos("MT%dP" % e, "vdd", "t%d" % e, "tb%d" % e, "vdd", "0.6u", "0.13u", "its pull-up")
+for e in range(16):
+    if e <= 14:
+        c.nmos("MX%dAN" % e, "dp%d" % e, "t%d" % (e + 1), "v%d" % e, "vss", "0.5u", "0.13u", "v%d from dp%d while j > %d" % (e, e, e))
+        c.pmos("MX%dAP" % e, "dp%d" % e, "tb%d" % (e + 1), "v%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
+    if e >= 1:
+        c.nmos("MX%dBN" % e, "dp%d" % (e - 1), "tb%d" % e, "v%d" % e, "vss", "0.5u", "0.13u", "v%d from dp%d while j < %d" % (e, e - 1, e))
+        c.pmos("MX%dBP" % e, "dp%d" % (e - 1), "t%d" % e, "v%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
+    c.nmos("MX%dCN" % e, "q2", "s%d" % e, "v%d" % e, "vss", "0.5u", "0.13u", "v%d from q2 while j = %d (chop)" % (e, e))
+    c.pmos("MX%dCP" % e, "q2", "sb%d" % e, "v%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
+    inv("MV%d" % e, "v%d" % e, "vb%d" % e, "1u", "2u", "vb%d: drives 10 um of switch gate (about 30 fF) in 0.2 ns" % e)
+c.write_sch(OUT + "elemmux.sch", cols=8); c.write_sym(OUT + "elemmux.sym")

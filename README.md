@@ -9,9 +9,10 @@ Signal Processing, 2010). It works from 1.08 to 1.32 V and -40 to 125 C, full sc
 peak-to-peak differential, at 2.56 MHz with a 20 kHz band (pin `hs` = 1) or 640 kHz with a
 5 kHz band at a quarter of the bias current (`hs` = 0).
 
-This first cut is the whole modulator on transistors at every corner. The drawn first
-integrator, the full Python model, the calibration engine and the datasheet are not built yet
-(`signoff/pending` lists them).
+This first cut has every block of the modulator on transistors: its blocks meet their rows at
+every corner, while the whole modulator does not yet run the 216 periods its own rows need
+(see Results). The drawn first integrator, the full Python model, the calibration engine and
+the datasheet are not built yet (`signoff/pending` lists them, and every unmet row).
 
 ## Block diagram
 
@@ -52,6 +53,9 @@ the Python packages of `requirements.txt`.
 | `cells/` | leaf cells, xschem schematics and symbols (netlisted by `make cells` into `build/cells/`) |
 | `spice/` | the levels above them in hand-written SPICE: int1, biquad, quantizer, alongcal |
 | `benches/` | ngspice decks of the specification's rows and their post scripts; `benches/dev/` design benches |
+| `cells/gen/` | the generators of the leaf schematics (`make schematics`; `make check-schematics` checks the committed ones) |
 | `model/` | the Python model (its seed: the loop equations) and its tests |
+| `tests/faults/` | planted faults (deliberate test bugs) that signoff applies to a copy |
+| `tools/devcount.py` | counts the devices under a subcircuit |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `doc/` | the implementation contract, the review table, design notes |

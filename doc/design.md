@@ -23,21 +23,25 @@ architecture (sections cited by number); the specification's rows are in
 |---|---|---|
 | bias | vdd vss hs ib1 ib2 | beta multiplier on rppd with a start-up leg that lets go; `ib1`, `ib2` sink the OTA1 and OTA2 reference currents (drawn from each OTA's PMOS diode); x4 legs switched by hs |
 | ota | vdd vss inp inn outp outn ib vcmo hs | one-stage OTA after the source paper's section 4.1, PMOS input pair at about vcmi, NMOS loads with rppd local CMFB switched R (hs 1) / 4R (hs 0), output common mode held at `vcmo` by its own loop. `ib` is the bias current input |
-| bootsw | vdd vss in out en | bootstrapped input switch, one per side, on while `en` is high |
-| dac1 | see below | 17 differential elements of one cap_cmim unit (100 fF) per half, each unit its own instance, with their switches |
-| cf1 | vdd vss a b rst | Cf1 = 24 Cu as 24 unit instances between a and b, with the reset switch across it (on while rst is high) |
-| elemmux | see below | thermometer onto the in-service elements, chop drives of j and the reference, neutral drives in reset |
+| bootsw | vdd vss in out en | bootstrapped input switch, one per side, on while `en` is high (int1 drives it from elemmux's g1 = ph1 and not rst) |
+| dac1 | vdd vss vrefp vrefn vcm vcmi busp busn sump sumn ph1e ph2 g2 g2b h1b rstb v0 .. v16 vb0 .. vb16 | 17 differential elements of one cap_cmim unit (8.2 um square, 102 fF) per half, each unit its own instance, with their switches and the top-plate switches |
+| cf1 | vdd vss a b rst vr | Cf1 = 24 Cu as 24 unit instances between a (summing node) and b (output), with a reset switch from a to vr (vcmi), on while rst is high |
+| elemmux | vdd vss ph1 ph2 par rst d0 .. d14 cal0 .. cal15 g1 g2 g2b h1b rstb v0 .. v16 vb0 .. vb16 | thermometer onto the in-service elements, chop drives of j and the reference, neutral drives in reset |
 | latch | vdd vss inp inn refp refn ck q qb | double-pair dynamic latch with SR hold: resets while ck is low, decides (inp - inn) > (refp - refn) at the ck rising edge; q and qb change only at that edge |
 | ladder | vrefp vrefn vss vcm vcmi tm15 .. tm1 tp1 .. tp15 | rppd string 45R + 30R + 45R (R about 700 ohm): tap `tpK` / `tmK` at vcm +/- K x 6.67 mV; `vcmi` 23 R above vrefn; vrefp, vrefn, vcm and vcmi decoupled over 5 pF each to vss |
-| clkgen | vdd vss clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d | see Clocking |
+| clkgen | vdd vss clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d ckq | see Clocking; ckq is the quantizer's latch clock |
 | dac2 | vdd vss d[14:0] (as d0 .. d14) tm15 .. tp15 dacp dacn | static tap multiplexer: `dacp` = tap y, `dacn` = tap -y, y = 2 popcount(d) - 15 |
 | tgate | vdd vss a b en | transmission gate with its own inverter, for the biquad |
 
 ## Levels (hand-written SPICE, `spice/NAME.spice`)
 
-- `int1`: bootsw x2, dac1, cf1 x2 (one per side), elemmux, ota. Ports:
+- `int1`: bootsw x2, dac1, cf1 x2 (one per side), elemmux, ota, and a tgate that shorts the
+  outputs in reset. Ports:
   `vdd vss inp inn vrefp vrefn vcm vcmi ib hs ph1 ph1e ph2 par rst d0..d14 cal0..cal15 i1p i1n`.
-- `biquad`: ota, tgate, cap_cmim C1, C2 and Cf pairs, dac2. Ports:
+- `biquad`: ota, tgate, dac2, and the capacitors C1 (350 fF), C2I and C2Y (150 fF, one pair
+  per parity) and CfA/CfB (250 fF) as cap_cmim, with NMOS switches where a plate sits at vcmi.
+  The -0.6 U(n-1) path holds I1(n-1) and y(n-1) on two capacitors (C2I, C2Y), since the two are
+  valid at different times. Ports:
   `vdd vss i1p i1n vcm vcmi ib hs ph1 ph1e ph2 ph1p0 ph1p1 ph2p0 ph2p1 rst d0..d14 taps wp wn`.
 - `quantizer`: ladder, 15 latch for d0..d14 (d_k decides W > threshold t_k = 2k - 14 units:
   refp = tap t_k, refn = tap -t_k), one latch for par (inp = par, inn = parb, refp = refn = vcm).
@@ -57,8 +61,12 @@ Period n starts at the rising edge of `clk`. `clk` high makes ph1, `clk` low mak
 | rst | high while rstn is low; released at a rising edge of clk, so codes start at the first ph1 after release (architecture section 2, Reset) |
 | clk_d | ph2 delayed by a few ns: the calibration engine samples d and par_q on its rising edge (architecture section 3, R2) |
 
-The quantizer's latches take `ck = not ph1`: they decide at the ph1 fall and hold d and par_q
-until the next ph1 fall.
+The quantizer's latches take `ck = ckq`, high from the ph1 fall until just before the ph2
+rise: they decide at the ph1 fall and hold d and par_q (their SR stage) until the next ph1 fall.
+
+Reset, for both integrators: the summing nodes go to vcmi and the OTA outputs are shorted
+together (the output-CM loop holds them at vcm), so each feedback capacitor keeps no
+differential charge and exactly the common-mode charge of operation.
 
 ## DAC1 and elemmux
 
@@ -67,12 +75,16 @@ bottom plate `bp<e>`) and an n half (`bn<e>`); all p-half top plates join at `to
 top plates at `topn` (the first integrator's summing-node side of the array, switched to vcmi
 in ph1e and to the OTA inputs in ph2).
 
-Drives, per element e, from elemmux to dac1, all logic:
-- `in<e>`: bottom plates on the input buses (`busp`, `busn`) — in-service elements in ph1;
-- `cm<e>`: bottom plates on vcm — j and the reference in ph1, and every element in reset;
-- `up<e>`: p half to vrefp, n half to vrefn (+1) — in ph2;
-- `dn<e>`: p half to vrefn, n half to vrefp (-1) — in ph2.
-At most one is high at a time; all four low in the gaps.
+Drives: one per element, `v<e>` and its complement `vb<e>`, and shared rails that carry the
+phase. Each bottom plate has exactly two switches: to its bus rail (`busp` for a p half,
+`busn` for an n half) when v = 1, and to its other rail (`rbp`, `rbn`) when v = 0, so it is
+always on exactly one rail:
+- `busp`: the input through bootsw in ph1 (g1 = ph1 and not rst), vrefp in ph2 (g2), vcm in reset;
+- `rbp`: vcm in ph1 and in reset (h1b), vrefn in ph2;
+- `busn`, `rbn`: the same with vrefp and vrefn swapped.
+In ph1, v is 1 for the in-service elements and 0 for j and the reference; in ph2 it is the code
+bit of the element's rank, not par for j and par for the reference. In reset every rail sits on
+vcm.
 
 Element rule (architecture section 2): element i of the sixteen is thermometer bit k = i when
 i < j and k = i - 1 when i > j; in-service element i takes up when d[k] = 1, dn when d[k] = 0.
