@@ -37,6 +37,8 @@ def spiceinit(run):
     osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(os.path.join(run, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\n")
+        # the decks include the project's levels by paths relative to its root
+        f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
             f.write(f"osdi {os.path.join(osdi, name)}\n")
 

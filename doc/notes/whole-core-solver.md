@@ -38,3 +38,11 @@ periods and an hour for cal_tone's 320, against the run budget's 30 minutes a ru
 minutes for all of CI (design review R11). The levers left: fewer devices on the clock edges
 (elemmux 369, dac2 178, the sixteen latches 368 MOS of the 1,410), fewer distinct events per
 edge in clkgen, and the convergence fault itself, which no solver option removed.
+
+**Lead for the next session.** In the CI run of this session every whole-core run at hs 1 but
+one stopped between 0.39 and 1.2 us, most at 0.395 to 0.41 us: just after the clock's first
+rising edge (T = 390.6 ns), while rstn is still low. At the operating point the clkgen flops'
+paired nodes sit both high (frm and frmb, frs and frsf, fps and fpsf all at 1.2 V): a state no
+clocked latch can hold, which the first clock edge resolves as a race. A clear that leaves
+each flop in a legal state (one node of each pair high, the other low) is the first thing to
+try; the timestep failures at later times (hs 0, up to 30 us) may have another cause.
