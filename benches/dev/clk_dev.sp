@@ -46,7 +46,7 @@ while rr < 2
   let rate = 1 - rr
   reset
   let tend = 10n + 12*tper
-  tran 0.2n $&tend 0 20n
+  tran 0.2n $&tend 0 2n
   let vsv = v(vdd)
   let vsup = vsv[0]
   let h = vsup/2

@@ -31,6 +31,7 @@ lrn vrn_l vrefn 2n
 * clkgen: clocked only in runs 2 and 3 (real = 1)
 vclk clk_s 0 pulse(0 {vdd*real} {t0} 1n 1n {T/2-1n} {T})
 rclk clk_s clk_l 50
+cpc clk_l 0 0.2p
 lclk clk_l clk 2n
 vrstn rstn 0 pwl(0 0 {t0+1.4*T} 0 {t0+1.4*T+1n} {vdd})
 xc vddc 0 clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d ckq clkgen
