@@ -31,7 +31,7 @@ implementation contract (cell ports, clocking, element rule) is `doc/design.md`.
 
 ## Results
 
-From the CI run of 2026-12-19 (`.ci/run` in a fresh clone, `signoff run
+From the CI run of 2026-12-20, 00:16 UTC (`.ci/run` in a fresh clone with an empty HOME, `signoff run
 signoff/alongcal.toml`, verdict SIGNOFF OPEN; every row on the schematic netlists, no layout
 yet). "Worst" is the worst corner and speed of the four corners (tt; ss_hot, 1.08 V, 125 C;
 ss_cold, 1.08 V, -40 C; ff_hot, 1.32 V, 125 C):
@@ -76,17 +76,17 @@ Run times in the same CI run (wall time of one run; signoff runs them 8 at a tim
 
 | bench | runs | longest | median |
 |---|---|---|---|
-| ota1_ac | 8 | 1 s | 1 s |
-| int1_loop | 8 | 3 s | 2 s |
-| bq_loop | 8 | 5 s | 4 s |
-| bias_ramp | 8 | 19 s | 17 s |
-| int1_step | 8 | 86 s | 74 s |
+| ota1_ac | 8 | 1 s | under 1 s |
+| int1_loop | 8 | 2 s | 2 s |
+| bq_loop | 8 | 4 s | 3 s |
+| bias_ramp | 8 | 16 s | 13 s |
+| int1_step | 8 | 68 s | 56 s |
 | kit | 4 | under 1 s | under 1 s |
-| mod_dc | 24 | 578 s (stopped) | 75 s (stopped) |
-| cal_tone | 4 | 1 s (include error, since fixed) | 0 s |
-| recovery | 1 | 30 s (stopped) | 30 s |
+| mod_dc | 24 | 583 s (stopped) | 77 s (stopped) |
+| cal_tone | 4 | 106 s (stopped) | 34 s (stopped) |
+| recovery | 1 | 24 s (stopped) | 24 s (stopped) |
 
-The whole CI run took about 21 minutes on 8 cores: the spec check 1,060 s, the faults 67 s.
+The whole CI run took about 21 minutes on 8 cores: the spec check 1,119 s, the faults 55 s.
 
 ## Use
 
