@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# cal_tone.py    fs/2 estimate of a 5% element: transistors against the model
+# -----------------------------------------------------------------------------
 """cal_tone: the transistors' fs/2 estimate of the element under calibration against the
 model's (the specification, "How each bench measures its figure", cal_tone; design review R1,
 R2, R11).
@@ -12,7 +15,6 @@ est_model|. Run by signoff as a command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST
 """
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -22,6 +24,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import codes  # noqa: E402
+import spicerun  # noqa: E402
 import alongcal_model as model  # noqa: E402
 
 J = 5                    # element under calibration
@@ -32,28 +35,11 @@ ADD = 0.05               # the bench copy's extra capacitance, in units of the e
 DAC = "xdut.xint1.xdac"
 
 
-def spiceinit(run):
-    """ngspice's start-up file for this run folder: the kit's compiled device models."""
-    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(run, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n")
-        # the decks include the project's levels by paths relative to its root
-        f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            f.write(f"osdi {os.path.join(osdi, name)}\n")
-
-
 def ngspice(run, deck_name, text):
-    path = os.path.join(run, deck_name)
-    with open(path, "w") as f:
-        f.write(text)
-    r = subprocess.run(["ngspice", "-b", deck_name], cwd=run, capture_output=True, text=True)
-    with open(path + ".log", "w") as f:
-        f.write(r.stdout + r.stderr)
-    bad = re.search(r"^(Error|ERROR|.*fatal error|.*Timestep too small)", r.stdout + r.stderr, re.M)
-    if r.returncode != 0 or bad:
-        sys.exit(f"cal_tone: ngspice failed on {deck_name} (see {path}.log)")
-    return r.stdout
+    try:
+        return spicerun.ngspice(run, deck_name, text)
+    except spicerun.SimError as e:
+        sys.exit(f"cal_tone: {e}")
 
 
 def dac1_caps(netlist):
@@ -78,7 +64,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    spiceinit(run)
 
     # 1. element values: every DAC1 unit cap as this run's models give it, measured alone
     caps = dac1_caps(netlist)
@@ -113,11 +98,12 @@ vinn inn 0 0.6
 * the bench copy: 5% of a unit cap in parallel with each half of element {J}
 cadd_p {DAC}.{pj[0]} {DAC}.{pj[1]} {add:.6e}
 cadd_n {DAC}.{nj[0]} {DAC}.{nj[1]} {add:.6e}
-.tran {{T / 20}} {{t0 + {N_START + N_MEAS + 1} * T}} 0 {{T / 40}}
+.tran {{T / 20}} {{t0 + {N_START + N_MEAS + 1} * T}} 0 {{tmax}}
 .control
 set num_threads=1
 save {' '.join(f'v(d{k})' for k in range(15))} v(par_q)
 run
+rusage everything
 linearize {' '.join(f'v(d{k})' for k in range(15))} v(par_q)
 set wr_singlescale
 set wr_vecnames
@@ -126,7 +112,10 @@ wrdata codes.dat {' '.join(f'v(d{k})' for k in range(15))} v(par_q)
 .end
 """
     ngspice(run, "cal_tone.sp", deck)
-    c = codes.codes(codes.load(os.path.join(run, "codes.dat")), 1, vdd, N_START + N_MEAS)
+    try:
+        c = codes.codes(codes.load(os.path.join(run, "codes.dat")), 1, vdd, N_START + N_MEAS)
+    except codes.BenchError as e:
+        sys.exit(f"cal_tone: {e}")
     sel = slice(N_START, N_START + N_MEAS)
     est_t = model.fs2_estimate(c["y"][sel], c["par_q"][sel])
 

@@ -27,6 +27,7 @@ cip inp acp 1
 cin inn acn 1
 vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
+.csparam fband = {hs > 0.5 ? 20e3 : 5e3}
 .control
 set num_threads=1
 op
@@ -83,5 +84,35 @@ let okk = op1.ok
 echo op_ok = $&okk
 echo gain_raw_db = $&g
 echo gain_db = $&gd
+
+* input-referred noise of the differential path, an estimate from .noise: the
+* continuous-time density, and its integral over the band of the speed (20 kHz
+* at hs 1, 5 kHz at hs 0)
+noise v(outp, outn) vacp dec 20 10 1meg
+setplot noise1
+let fin = frequency
+let sq = inoise_spectrum * inoise_spectrum
+let n1k = -1
+let n10k = -1
+let acc = 0
+let k = 1
+while k < length(fin)
+  if real(fin[k]) <= fband * 1.0001
+    let acc = acc + 0.5 * (sq[k] + sq[k-1]) * (real(fin[k]) - real(fin[k-1]))
+  end
+  if abs(real(fin[k]) / 1e3 - 1) < 1e-3
+    let n1k = inoise_spectrum[k]
+  end
+  if abs(real(fin[k]) / 1e4 - 1) < 1e-3
+    let n10k = inoise_spectrum[k]
+  end
+  let k = k + 1
+end
+let vn1k_nv = real(n1k) * 1e9
+let vn10k_nv = real(n10k) * 1e9
+let vn_band_uv = sqrt(real(acc)) * 1e6
+echo noise_in_1k_nv_rthz = $&vn1k_nv
+echo noise_in_10k_nv_rthz = $&vn10k_nv
+echo noise_in_band_uv = $&vn_band_uv
 .endc
 .end

@@ -33,30 +33,36 @@ def quantize(w):
     return int(np.clip(2 * np.floor(w / 2.0) + 1, -15, 15))
 
 
-def run(x, cal_j=0, e=None, e_ref=0.0, par0=0):
+def run(x, cal_j=0, e=None, e_ref=0.0, par0=0, eq=None):
     """Run the loop on the input sequence x (units, full scale 15).
 
     Returns y(n), par(n), I1(n) and W(n) for n = 0 .. len(x) - 1, from the cleared state that
-    reset leaves (I1 = W = 0, U(-1) = 0)."""
+    reset leaves (I1 = W = 0, U(-1) = 0). With eq given, the quantizer is replaced by its
+    linear model y = W + eq(n) and DAC1 is ideal (the loop's transfer functions)."""
     x = np.asarray(x, dtype=float)
     e = np.zeros(16) if e is None else np.asarray(e, dtype=float)
     service = [i for i in range(16) if i != cal_j]       # element i -> bit k = position in list
     gain_in = float(np.sum(1 + e[service]) / 15)
     n_all = len(x)
-    y = np.zeros(n_all, dtype=int)
+    y = np.zeros(n_all, dtype=int if eq is None else float)
     par = (par0 + np.arange(n_all)) % 2
     i1s = np.zeros(n_all)
     ws = np.zeros(n_all)
     i1, w, w_prev, u_prev = 0.0, 0.0, 0.0, 0.0
     for n in range(n_all):
-        yn = quantize(w)
-        ones = (yn + 15) // 2                            # thermometer: bits 0 .. ones-1 are 1
-        b = np.where(np.arange(15) < ones, 1.0, -1.0)
-        s = 1.0 if par[n] == 0 else -1.0
-        ydac = float(np.sum((1 + e[service]) * b)) + s * (e[cal_j] - e_ref)
+        if eq is None:
+            yn = quantize(w)
+            ones = (yn + 15) // 2                        # thermometer: bits 0 .. ones-1 are 1
+            b = np.where(np.arange(15) < ones, 1.0, -1.0)
+            s = 1.0 if par[n] == 0 else -1.0
+            ydac = float(np.sum((1 + e[service]) * b)) + s * (e[cal_j] - e_ref)
+            xs = x[n] * gain_in
+        else:
+            yn = ydac = w + eq[n]
+            xs = x[n]
         u = i1 - yn
         y[n], i1s[n], ws[n] = yn, i1, w
-        i1 = i1 + 2.5 * (x[n] * gain_in - ydac)
+        i1 = i1 + 2.5 * (xs - ydac)
         w, w_prev = w_prev + 1.4 * u - 0.6 * u_prev, w
         u_prev = u
     return {"y": y, "par": par, "i1": i1s, "w": ws}

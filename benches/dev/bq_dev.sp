@@ -14,52 +14,9 @@ vcm vcm 0 0.6
 vcmi vcmi 0 0.353
 vi1p i1p 0 {0.6 + 1.0 * u}
 vi1n i1n 0 {0.6 - 1.0 * u}
-* code y = +1: d0..d7 = 1, d8..d14 = 0
-vd0 d0 0 {vdd}
-vd1 d1 0 {vdd}
-vd2 d2 0 {vdd}
-vd3 d3 0 {vdd}
-vd4 d4 0 {vdd}
-vd5 d5 0 {vdd}
-vd6 d6 0 {vdd}
-vd7 d7 0 {vdd}
-vd8 d8 0 0
-vd9 d9 0 0
-vd10 d10 0 0
-vd11 d11 0 0
-vd12 d12 0 0
-vd13 d13 0 0
-vd14 d14 0 0
-vtm15 tm15 0 {0.6 - 15 * u / 2}
-vtm14 tm14 0 {0.6 - 14 * u / 2}
-vtm13 tm13 0 {0.6 - 13 * u / 2}
-vtm12 tm12 0 {0.6 - 12 * u / 2}
-vtm11 tm11 0 {0.6 - 11 * u / 2}
-vtm10 tm10 0 {0.6 - 10 * u / 2}
-vtm9 tm9 0 {0.6 - 9 * u / 2}
-vtm8 tm8 0 {0.6 - 8 * u / 2}
-vtm7 tm7 0 {0.6 - 7 * u / 2}
-vtm6 tm6 0 {0.6 - 6 * u / 2}
-vtm5 tm5 0 {0.6 - 5 * u / 2}
-vtm4 tm4 0 {0.6 - 4 * u / 2}
-vtm3 tm3 0 {0.6 - 3 * u / 2}
-vtm2 tm2 0 {0.6 - 2 * u / 2}
-vtm1 tm1 0 {0.6 - 1 * u / 2}
-vtp1 tp1 0 {0.6 + 1 * u / 2}
-vtp2 tp2 0 {0.6 + 2 * u / 2}
-vtp3 tp3 0 {0.6 + 3 * u / 2}
-vtp4 tp4 0 {0.6 + 4 * u / 2}
-vtp5 tp5 0 {0.6 + 5 * u / 2}
-vtp6 tp6 0 {0.6 + 6 * u / 2}
-vtp7 tp7 0 {0.6 + 7 * u / 2}
-vtp8 tp8 0 {0.6 + 8 * u / 2}
-vtp9 tp9 0 {0.6 + 9 * u / 2}
-vtp10 tp10 0 {0.6 + 10 * u / 2}
-vtp11 tp11 0 {0.6 + 11 * u / 2}
-vtp12 tp12 0 {0.6 + 12 * u / 2}
-vtp13 tp13 0 {0.6 + 13 * u / 2}
-vtp14 tp14 0 {0.6 + 14 * u / 2}
-vtp15 tp15 0 {0.6 + 15 * u / 2}
+* DAC2 at the code y = +1: tap(+1) and tap(-1)
+vdacp dacp 0 {0.6 + u / 2}
+vdacn dacn 0 {0.6 - u / 2}
 * phases: ph1 in the first half, ph2 10 ns after the ph1 fall; par(n) = n mod 2
 vph1 ph1 0 pulse(0 {vdd} 3n 1n 1n {T/2 - 5n} {T})
 vph1e ph1e 0 pulse(0 {vdd} 3n 1n 1n {T/2 - 7n} {T})
@@ -74,9 +31,7 @@ xbias vdd 0 hs ib1 ib2 bias
 * OTA1's reference is not used here: a dummy load like an OTA's PMOS diode
 xdl ib1 ib1 vdd vdd sg13_lv_pmos w=2u l=1u
 xbq vdd 0 i1p i1n vcm vcmi ib2 hs ph1 ph1e ph2 ph1p0 ph1p1 ph2p0 ph2p1 rst
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
-+ tm15 tm14 tm13 tm12 tm11 tm10 tm9 tm8 tm7 tm6 tm5 tm4 tm3 tm2 tm1
-+ tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 wp wn biquad
++ dacp dacn wp wn biquad
 .tran {T/40} {22*T} 0 {T/40}
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-"""The first integrator's leaf cells (bootsw, cf1, dac1, elemmux) as xschem schematics and symbols.
+"""The first integrator's leaf cells (bootsw, cf1, dac1) as xschem schematics and symbols.
 
 Generator: it writes cells/NAME.sch and cells/NAME.sym (or into $CELLS_OUT); edit this file, not them."""
 import os
@@ -99,79 +99,3 @@ for e in range(17):
     c.pmos("MBN%dP" % e, "rbn", "v%d" % e, "bn%d" % e, "vdd", "2u", "0.3u",
            "bn%d to rbn (v = 0): rbn is only vcm or vrefp, one PMOS suffices; 23 kohm at 0.6 V, ss_cold (2.3 ns on Cu); small, as mbp%dn" % (e, e))
 c.write_sch(OUT + "dac1.sch", cols=8); c.write_sym(OUT + "dac1.sym")
-
-# ------------------------------------------------------------------ elemmux
-c = Cell("elemmux", [
- "elemmux: element drives for dac1 (alongcal architecture, section 2, element rule; implementation contract, DAC1 and elemmux).",
- "cal0..cal15 (one-hot, j = the element under calibration) are latched while ph1 is high and held from the ph1 fall: s<e>, sb<e>.",
- "A Manchester chain makes t<e> = (j >= e) from s, t<16> = 0; tb<e> is its complement.",
- "Element e's drive v<e> is a pass-gate mux, one of three sources on at a time: the code line dp<e> while t<e+1> (j > e, k = e);",
- "the line dp<e-1> while not t<e> (j < e, k = e - 1); the chop line q2 while s<e> (e = j). vb<e> is its buffered complement.",
- "dp<k> is d<k> outside ph1 and 1 in ph1, and q2 = not (ph1 or par): so in ph1 the in-service elements read 1 (input bus) and j reads 0",
- "(vcm); in ph2 element i reads its code bit, j reads not par and the reference (v16) reads par. d settles 5 ns after the ph1 fall,",
- "the drives follow within about 1 ns, well before ph2 rises 10 ns after the ph1 fall.",
- "Reset is done on dac1's rails (every rail on vcm): g1 = ph1 and not rst enables the bootstrapped switches,",
- "g2 = ph2 and not rst the reference rails, h1b = not (ph1 or rst) the vcm rails; rstb = not rst.",
-])
-for p in ["vdd", "vss"]:
-    c.port(p, "inout")
-for p in ["ph1", "ph2", "par", "rst"] + ["d%d" % k for k in range(15)] + ["cal%d" % e for e in range(16)]:
-    c.port(p, "in")
-for p in ["g1", "g2", "g2b", "h1b", "rstb"] + ["v%d" % e for e in range(17)] + ["vb%d" % e for e in range(17)]:
-    c.port(p, "out")
-
-def inv(n, a, y, wn, wp, why):
-    c.nmos(n + "N", y, a, "vss", "vss", wn, "0.13u", why)
-    c.pmos(n + "P", "vdd", a, y, "vdd", wp, "0.13u", "its pull-up")
-def nor2(n, a, b, y, wn, wp, why):
-    c.nmos(n + "NA", y, a, "vss", "vss", wn, "0.13u", why)
-    c.nmos(n + "NB", y, b, "vss", "vss", wn, "0.13u", "second pull-down")
-    c.pmos(n + "PA", "vdd", a, n.lower() + "m", "vdd", wp, "0.13u", "series pull-up, twice the width")
-    c.pmos(n + "PB", n.lower() + "m", b, y, "vdd", wp, "0.13u", "series pull-up")
-def nand2(n, a, b, y, wn, wp, why):
-    c.nmos(n + "NA", y, a, n.lower() + "m", "vss", wn, "0.13u", why)
-    c.nmos(n + "NB", n.lower() + "m", b, "vss", "vss", wn, "0.13u", "series pull-down")
-    c.pmos(n + "PA", "vdd", a, y, "vdd", wp, "0.13u", "parallel pull-up")
-    c.pmos(n + "PB", "vdd", b, y, "vdd", wp, "0.13u", "parallel pull-up")
-
-inv("MI1", "ph1", "ph1b", "1u", "2u", "ph1b: drives 15 line gates, 16 latch gates and two gates, about 60 fF")
-inv("MI2", "rst", "rstb", "0.3u", "0.6u", "rstb: two reset rail switches")
-nor2("MG1", "ph1b", "rst", "g1", "0.5u", "1u", "g1 = ph1 and not rst: the two bootsw enables")
-inv("MI3", "ph2", "ph2b", "0.5u", "1u", "ph2b")
-nor2("MG2", "ph2b", "rst", "g2", "1u", "4u", "g2 = ph2 and not rst: two 16u rail NMOS gates, about 45 fF; two gates after ph2")
-inv("MI4", "g2", "g2b", "1u", "2u", "g2b: two 16u rail PMOS gates, one gate later still")
-nor2("MH1", "ph1", "rst", "h1b", "0.5u", "2u", "h1b = not (ph1 or rst): two vcm rail PMOS gates")
-nor2("MQ2", "ph1", "par", "q2", "0.5u", "1u", "q2 = not ph1 and not par: element j's source (0 in ph1, not par in ph2)")
-nand2("MR1", "ph1b", "par", "vb16", "1u", "1u", "vb16 = not (not ph1 and par): the reference's complement drive")
-inv("MR2", "vb16", "v16", "1u", "2u", "v16: 0 in ph1 (vcm), par in ph2, opposite to j; drives 12 um of switch gate")
-for k in range(15):
-    c.nmos("MD%dN" % k, "d%d" % k, "ph1b", "dp%d" % k, "vss", "1u", "0.13u", "line dp%d: passes d%d outside ph1" % (k, k))
-    c.pmos("MD%dP" % k, "d%d" % k, "ph1", "dp%d" % k, "vdd", "1u", "0.13u", "its PMOS")
-    c.pmos("MD%dU" % k, "vdd", "ph1b", "dp%d" % k, "vdd", "1u", "0.13u", "holds dp%d at 1 in ph1: in-service elements on the input bus" % k)
-for e in range(16):
-    c.nmos("ML%dN" % e, "cal%d" % e, "ph1", "s%d" % e, "vss", "0.3u", "0.13u", "latch %d: transparent while ph1 is high" % e)
-    c.pmos("ML%dP" % e, "cal%d" % e, "ph1b", "s%d" % e, "vdd", "0.3u", "0.13u", "its PMOS")
-    c.nmos("ML%dIN" % e, "sb%d" % e, "s%d" % e, "vss", "vss", "0.3u", "0.13u", "sb%d = not s%d" % (e, e))
-    c.pmos("ML%dIP" % e, "vdd", "s%d" % e, "sb%d" % e, "vdd", "0.6u", "0.13u", "its pull-up")
-    c.nmos("ML%dKN" % e, "s%d" % e, "sb%d" % e, "vss", "vss", "0.15u", "1u", "keeper: L 1u, a tenth of the pass gate, holds s%d through ph2" % e)
-    c.pmos("ML%dKP" % e, "vdd", "sb%d" % e, "s%d" % e, "vdd", "0.15u", "1u", "keeper pull-up, as weak")
-c.nmos("MC15N", "t15", "sb15", "vss", "vss", "0.3u", "0.13u", "t15 = s15 (j >= 15)")
-c.pmos("MC15P", "vdd", "sb15", "t15", "vdd", "0.6u", "0.13u", "its pull-up")
-for e in range(14, 0, -1):
-    c.pmos("MC%dU" % e, "vdd", "sb%d" % e, "t%d" % e, "vdd", "0.5u", "0.13u", "chain: t%d to 1 where j = %d" % (e, e))
-    c.nmos("MC%dN" % e, "t%d" % (e + 1), "sb%d" % e, "t%d" % e, "vss", "0.5u", "0.13u", "chain: t%d = t%d where j is not %d; 15 stages settle in ns, ph1 lasts 190 ns" % (e, e + 1, e))
-    c.pmos("MC%dP" % e, "t%d" % (e + 1), "s%d" % e, "t%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
-for e in range(1, 16):
-    c.nmos("MT%dN" % e, "tb%d" % e, "t%d" % e, "vss", "vss", "0.3u", "0.13u", "tb%d = not t%d" % (e, e))
-    c.pmos("MT%dP" % e, "vdd", "t%d" % e, "tb%d" % e, "vdd", "0.6u", "0.13u", "its pull-up")
-for e in range(16):
-    if e <= 14:
-        c.nmos("MX%dAN" % e, "dp%d" % e, "t%d" % (e + 1), "v%d" % e, "vss", "0.5u", "0.13u", "v%d from dp%d while j > %d" % (e, e, e))
-        c.pmos("MX%dAP" % e, "dp%d" % e, "tb%d" % (e + 1), "v%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
-    if e >= 1:
-        c.nmos("MX%dBN" % e, "dp%d" % (e - 1), "tb%d" % e, "v%d" % e, "vss", "0.5u", "0.13u", "v%d from dp%d while j < %d" % (e, e - 1, e))
-        c.pmos("MX%dBP" % e, "dp%d" % (e - 1), "t%d" % e, "v%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
-    c.nmos("MX%dCN" % e, "q2", "s%d" % e, "v%d" % e, "vss", "0.5u", "0.13u", "v%d from q2 while j = %d (chop)" % (e, e))
-    c.pmos("MX%dCP" % e, "q2", "sb%d" % e, "v%d" % e, "vdd", "0.5u", "0.13u", "its PMOS")
-    inv("MV%d" % e, "v%d" % e, "vb%d" % e, "1u", "2u", "vb%d: drives 10 um of switch gate (about 30 fF) in 0.2 ns" % e)
-c.write_sch(OUT + "elemmux.sch", cols=8); c.write_sym(OUT + "elemmux.sym")

@@ -1,4 +1,6 @@
-"""The model's loop equations against the specified transfer functions and the plan's figures."""
+# -----------------------------------------------------------------------------
+# test_loop.py    The model's loop against the specified NTF and STF
+# -----------------------------------------------------------------------------
 import os
 import sys
 
@@ -6,21 +8,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import alongcal_model as m  # noqa: E402
-
-
-def linear_loop(x, eq):
-    """The loop with the quantizer replaced by y = W + eq (additive quantization error)."""
-    n_all = len(x)
-    y = np.zeros(n_all)
-    i1 = w = w_prev = u_prev = 0.0
-    for n in range(n_all):
-        yn = w + eq[n]
-        u = i1 - yn
-        y[n] = yn
-        i1 = i1 + 2.5 * (x[n] - yn)
-        w, w_prev = w_prev + 1.4 * u - 0.6 * u_prev, w
-        u_prev = u
-    return y
 
 
 def filt(num, den, x):
@@ -41,8 +28,8 @@ def test_stf_and_ntf_are_the_specified_ones():
     eq = rng.standard_normal(300)
     zero = np.zeros(300)
     # STF(z) = (3.5 z - 1.5) / (z^3 + 0.4 z^2 + 0.5 z + 0.1): numerator 0 z^3 + 0 z^2 + 3.5 z - 1.5
-    assert np.allclose(linear_loop(x, zero), filt([0, 0, 3.5, -1.5], m.DEN, x), atol=1e-9)
-    assert np.allclose(linear_loop(zero, eq), filt(m.NTF_NUM, m.DEN, eq), atol=1e-9)
+    assert np.allclose(m.run(x, eq=zero)["y"], filt([0, 0, 3.5, -1.5], m.DEN, x), atol=1e-9)
+    assert np.allclose(m.run(zero, eq=eq)["y"], filt(m.NTF_NUM, m.DEN, eq), atol=1e-9)
 
 
 def test_stf_at_nyquist_is_five():

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 90 100 90 {}
+L 4 -100 -10 -100 90 {}
+L 4 100 -10 100 90 {}
+T {@symname} -60 100 0 0 0.3 0.3 {}
+T {@name} -60 -35 0 0 0.2 0.2 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
+L 7 -120 10 -100 10 {}
+T {vdd} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=vss dir=inout}
+L 7 -120 30 -100 30 {}
+T {vss} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=a dir=in}
+L 7 -120 50 -100 50 {}
+T {a} -95 44 0 0 0.2 0.2 {}
+B 5 117.5 47.5 122.5 52.5 {name=y dir=out}
+L 7 100 50 120 50 {}
+T {y} 80 44 0 0 0.2 0.2 {}

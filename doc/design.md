@@ -49,20 +49,24 @@ architecture (sections cited by number); the specification's rows are in
 
 ## Clocking (clkgen)
 
-Period n starts at the rising edge of `clk`. `clk` high makes ph1, `clk` low makes ph2.
+Period n starts at the rising edge of `clk`: `clk` high makes ph1, `clk` low makes ph2. Every
+edge of the core falls into one of two short clusters, one after each `clk` edge, so the
+simulator cuts its step there and takes long steps in between. The whole-core benches put a
+breakpoint on each edge of both clusters (`benches/inc/core_sources.sp`).
 
-| signal | edge rules |
+| cluster | order of edges |
 |---|---|
-| ph1 | high inside clk high; rises at least 3 ns after ph2 falls |
-| ph1e | rises with ph1, falls at least 1.5 ns before ph1 (top-plate switches open first) |
-| ph2 | high inside clk low; rises at least 10 ns after ph1 falls (quantizer and elemmux settle first) |
-| par, parb | par(n) is constant from the rise of ph1(n) to the fall of ph2(n) and alternates each period; it changes only between ph2 fall and ph1 rise; par = 0 in reset and in the first period after release |
-| ph1p0, ph1p1, ph2p0, ph2p1 | ph1 and ph2 gated by par = 0 and par = 1 (biquad paths) |
-| rst | high while rstn is low; released at a rising edge of clk, so codes start at the first ph1 after release (architecture section 2, Reset) |
-| clk_d | ph2 delayed by a few ns: the calibration engine samples d and par_q on its rising edge (architecture section 3, R2) |
+| A, after the `clk` rise | ph2, ph2p0 and ph2p1 fall; clk_d falls; par and parb toggle; ph1, ph1p0, ph1p1 and ph1e rise at least 3 ns after ph2 fell, and ckq falls with ph1e |
+| B, after the `clk` fall | ph1e falls and ckq rises together (the latches decide while OTA2 still holds W(n) in its ph1 loop; the par_q flop takes par); ph1 and its gated copies fall at least 1.5 ns later; the codes settle, then the element drives and DAC2; ph2 and its gated copies rise at least 10 ns after ph1 fell; clk_d rises 2 to 5 ns after ph2 |
 
-The quantizer's latches take `ck = ckq`, high from the ph1 fall until just before the ph2
-rise: they decide at the ph1 fall and hold d and par_q (their SR stage) until the next ph1 fall.
+| signal | rule |
+|---|---|
+| ckq | high from the ph1e fall to the next ph1e rise, low through ph1 and while rst is high |
+| d, hi, lo | 0 while ckq is low; valid about 2 ns after ckq rises, held through ph2 and the gap |
+| par, parb | constant from the rise of ph1(n) to the fall of ph2(n); 0 in reset and in the first period after release |
+| par_q | par of period n, taken by a flop on the ckq rise of period n and held until the next; 0 in reset |
+| rst | high while rstn is low; released at a rising edge of clk |
+| clk_d | ph2 delayed 2 to 5 ns: the calibration engine samples d and par_q on its rising edge |
 
 Reset, for both integrators: the summing nodes go to vcmi and the OTA outputs are shorted
 together (the output-CM loop holds them at vcm), so each feedback capacitor keeps no
