@@ -29,7 +29,7 @@ build/xhome/.xschem:
 	mkdir -p $@
 
 # The leaf schematics are generated: cells/gen/NAME.py writes cells/*.sch and *.sym.
-GENERATORS := cells/gen/int1_cells.py cells/gen/tgate_cells.py cells/gen/ota.py cells/gen/bias.py
+GENERATORS := cells/gen/int1_cells.py cells/gen/tgate_cells.py cells/gen/bias.py
 
 schematics:
 	for g in $(GENERATORS); do python3 $$g || exit 1; done

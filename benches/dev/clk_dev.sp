@@ -1,267 +1,459 @@
-* clk_dev: clkgen from reset at both clock rates: gaps, par, rst release, clk_d, ckq and supply current;
-* and the tgate cell's on-resistance at the switch voltages of the biquad.
-* Each output carries 0.5 pF (a switch-gate load across the core); ckq carries 50 fF (16 latch clock inputs).
-* ckq: rises some 14 ns after ph1 rises (the quantizer decides inside ph1) and falls with ph1; low all through ph2.
-.param hs=1
-.param T={hs > 0.5 ? 390.625n : 1562.5n}
-.param t0=10n
-vdd vdd 0 {vdd}
-* clock from an ideal source through 50 ohm and 2 nH, 1 ns edges; period n starts at t0 + n T
-vclk clk_s 0 pulse(0 {vdd} {t0} 1n 1n {T/2-1n} {T})
-rclk clk_s clk_l 50
-lclk clk_l clk 2n
-* rstn low for two periods and a bit (released between clock edges), then high
-vrstn rstn 0 pwl(0 0 {t0+2.4*T} 0 {t0+2.4*T+1n} {vdd})
-xc vdd 0 clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d ckq clkgen
-c1 ph1 0 0.5p
-c2 ph1e 0 0.5p
-c3 ph2 0 0.5p
-c4 par 0 0.5p
-c5 parb 0 0.5p
-c6 ph1p0 0 0.5p
-c7 ph1p1 0 0.5p
-c8 ph2p0 0 0.5p
-c9 ph2p1 0 0.5p
-c10 rst 0 0.5p
-c11 clk_d 0 0.5p
-c12 ckq 0 50f
-* tgate check (its own supply): on-resistance at the voltages the biquad switches, en high
-vddt vddt 0 {vdd}
-vta ta 0 0.6
-vtb tb 0 0.59
-xt vddt 0 ta tb vddt tgate
+* clk_dev
+*------------------------------------------------------------------------------
+* clk_dev.sp    clkgen from reset: clocking contract, edge times, current
+*------------------------------------------------------------------------------
+* Four runs: each speed with a 20 ns and a 0.5 ns maximum step. A flop that
+* flips with the long step only is a failure like any other. Edge times are
+* printed in ns after the start of the source's 1 ns clk edge (the times the
+* whole-core fixture's breakpoints take), from the short-step run.
+
+.param hs = 1
+.param T  = {hs > 0.5 ? 390.625n : 1562.5n}
+.param t0 = 10n
+.csparam vddv = {vdd}
+
+*------------------------------------------------------------------------------
+* supply, clock and reset
+*------------------------------------------------------------------------------
+vdd   vdd    0      {vdd}
+
+* Clock rising edges start at t0 + k T. rstn rises at 2.4 T, so clkgen
+* releases rst at the clk rise that starts bench period 3 (n eq 0).
+vclk  clk_s  0      pulse(0 {vdd} {t0} 1n 1n {T/2 - 1n} {T})
+rclk  clk_s  clk_l  50
+cpad  clk_l  0      0.2p
+lclk  clk_l  clk    2n
+vrstn rstn   0      pwl(0 0 {t0 + 2.4*T} 0 {t0 + 2.4*T + 1n} {vdd})
+
+*------------------------------------------------------------------------------
+* clkgen and its loads in the core
+*------------------------------------------------------------------------------
+xc vdd 0 clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d ckq par_q
++  clkgen
+
+cph1   ph1    0  0.5p
+cph1e  ph1e   0  1p
+cph2   ph2    0  1p
+cpar   par    0  0.5p
+cparb  parb   0  0.5p
+cph1p0 ph1p0  0  0.5p
+cph1p1 ph1p1  0  0.5p
+cph2p0 ph2p0  0  0.5p
+cph2p1 ph2p1  0  0.5p
+crst   rst    0  0.5p
+cclkd  clk_d  0  50f
+cckq   ckq    0  80f
+cparq  par_q  0  50f
+
 .control
 set num_threads=1
-save v(xc.ph2core) v(xc.fckn) v(xc.fck) v(xc.fsl) v(xc.fslb) v(xc.fpm) v(xc.fpmb) v(xc.fps) v(xc.dp) v(clk) v(rstn) v(ph1) v(ph1e) v(ph2) v(par) v(parb) v(ph1p0) v(ph1p1) v(ph2p0) v(ph2p1) v(rst) v(clk_d) v(ckq) i(vdd)
-let fails = 0
-let rr = 0
-while rr < 2
-  if rr = 0
-    alterparam hs=1
+save v(clk) v(ph1) v(ph1e) v(ph2) v(par) v(parb) v(ph1p0) v(ph1p1) v(ph2p0)
++ v(ph2p1) v(rst) v(clk_d) v(ckq) v(par_q) i(vdd)
+let viol = 0
+let run = 0
+
+*------------------------------------------------------------------------------
+* runs: hs 1 and hs 0, each with a long and a short maximum step
+*------------------------------------------------------------------------------
+while run < 4
+  let rate = 1 - floor(run/2)
+  let longstep = 1 - (run - 2*floor(run/2))
+  if rate > 0.5
+    alterparam hs = 1
     let tper = 390.625n
   else
-    alterparam hs=0
+    alterparam hs = 0
     let tper = 1562.5n
   end
-  let rate = 1 - rr
   reset
   let tend = 10n + 12*tper
-  tran 0.2n $&tend 0 2n
-  let vsv = v(vdd)
-  let vsup = vsv[0]
-  let h = vsup/2
-  * rst: high until the first clk rise after release (period 3)
-  let tc3 = 10n + 3*tper
-  let tbefore = tc3 - 2n
-  meas tran rst_pre find v(rst) at=$&tbefore
-  meas tran trst when v(rst)=$&h fall=1
-  let rst_rel_ns = (trst - tc3)*1e9
-  echo "rst_before_release_v_hs$&rate = $&rst_pre"
-  echo "rst_release_after_clk_ns_hs$&rate = $&rst_rel_ns"
-  if rst_pre < h
-    let fails = fails + 1
+  if longstep > 0.5
+    tran 0.2n $&tend 0 20n
+  else
+    tran 0.2n $&tend 0 0.5n
   end
-  if rst_rel_ns < 0
-    let fails = fails + 1
+  let tsv = time
+  let tlast = tsv[length(tsv) - 1]
+  if tlast < tend - 1n
+    echo "violation: run $&run stopped at $&tlast"
+    let viol = viol + 100
   end
-  if rst_rel_ns > 20
-    let fails = fails + 1
+  let vs = vddv
+  let h = vs/2
+  let lo = 0.1*vs
+  let hi = 0.9*vs
+  let trel = 10n + 3*tper
+
+  *----------------------------------------------------------------------------
+  * reset: rst high, ckq, par and par_q low until release; rst falls once
+  *----------------------------------------------------------------------------
+  let tq1 = trel + tper + tper/2
+  meas tran rstmin min v(rst) from=2n to=$&trel
+  meas tran ckqmax max v(ckq) from=2n to=$&trel
+  let tp0 = trel + tper
+  meas tran parmax max v(par) from=2n to=$&tp0
+  meas tran parbmin min v(parb) from=2n to=$&tp0
+  meas tran parqmax max v(par_q) from=2n to=$&tq1
+  if rstmin < hi
+    echo "violation: run $&run rst low before release ($&rstmin V)"
+    let viol = viol + 1
   end
-  let g12 = 1e9
-  let g21 = 1e9
-  let lead = 1e9
-  let erise = 0
-  let pa = 1e9
-  let pb = 1e9
-  let cdr = 1e9
-  let cdmax = 0
-  let cqr = 1e9
-  let cqf = -1e9
-  let n = 1
-  while n < 11
-    let tn = 10n + n*tper
-    let tm = tn - 3n
-    meas tran f2 when v(ph2)=$&h fall=1 td=$&tm
-    meas tran r1 when v(ph1)=$&h rise=1 td=$&tn
-    meas tran r1e when v(ph1e)=$&h rise=1 td=$&tn
-    meas tran f1e when v(ph1e)=$&h fall=1 td=$&tn
-    meas tran f1 when v(ph1)=$&h fall=1 td=$&tn
-    meas tran r2 when v(ph2)=$&h rise=1 td=$&tn
-    meas tran rcd when v(clk_d)=$&h rise=1 td=$&tn
-    meas tran rcq when v(ckq)=$&h rise=1 td=$&tn
-    meas tran fcq when v(ckq)=$&h fall=1 td=$&rcq
-    * par during ph1 and ph2 of this period, and its level just after ph2 falls and just before ph1 rises
-    let tnext = tn + tper
-    let tmid1 = (r1 + f1)/2
-    let tmid2 = (r2 + tn + tper)/2
-    meas tran p1 find v(par) at=$&tmid1
-    meas tran p2 find v(par) at=$&tmid2
-    meas tran pb1 find v(parb) at=$&tmid1
-    * gated phases: the active one of each pair follows ph1 / ph2, the other stays low
-    meas tran a10 max v(ph1p0) from=$&r1 to=$&f1
-    meas tran a11 max v(ph1p1) from=$&r1 to=$&f1
-    meas tran a20 max v(ph2p0) from=$&r2 to=$&tnext
-    meas tran a21 max v(ph2p1) from=$&r2 to=$&tnext
-    * the latest ph1-type fall and the earliest ph2-type rise, and vice versa
-    if p1 > h
-      meas tran f1g when v(ph1p1)=$&h fall=1 td=$&tn
-      meas tran r2g when v(ph2p1)=$&h rise=1 td=$&tn
-      meas tran r1g when v(ph1p1)=$&h rise=1 td=$&tn
-      let act1 = a11
-      let idle1 = a10
-      let act2 = a21
-      let idle2 = a20
-    else
-      meas tran f1g when v(ph1p0)=$&h fall=1 td=$&tn
-      meas tran r2g when v(ph2p0)=$&h rise=1 td=$&tn
-      meas tran r1g when v(ph1p0)=$&h rise=1 td=$&tn
-      let act1 = a10
-      let idle1 = a11
-      let act2 = a20
-      let idle2 = a21
+  if ckqmax > lo
+    echo "violation: run $&run ckq rose in reset ($&ckqmax V)"
+    let viol = viol + 1
+  end
+  if parmax > lo
+    echo "violation: run $&run par high in reset or period 0 ($&parmax V)"
+    let viol = viol + 1
+  end
+  if parbmin < hi
+    echo "violation: run $&run parb low in reset or period 0 ($&parbmin V)"
+    let viol = viol + 1
+  end
+  if parqmax > lo
+    echo "violation: run $&run par_q high before period 1 ($&parqmax V)"
+    let viol = viol + 1
+  end
+  let trf = 0
+  meas tran trf when v(rst)=$&h fall=1
+  let rstrel = (trf - trel)*1e9
+  if rstrel < 0
+    echo "violation: run $&run rst released before its clk rise ($&rstrel ns)"
+    let viol = viol + 1
+  end
+  if rstrel > 8
+    echo "violation: run $&run rst released $&rstrel ns after its clk rise"
+    let viol = viol + 1
+  end
+  * level changes of each output from its time points (no measure can miss)
+  let tv = time
+  let np = length(tv)
+  let t1 = tv[1,np-1]
+  let dv = v(rst) gt h
+  let tr = abs(dv[1,np-1] - dv[0,np-2])
+  let nrst = floor(mean(tr)*length(tr) + 0.5)
+  if nrst <> 1
+    echo "violation: run $&run rst changed $&nrst times"
+    let viol = viol + 1
+  end
+
+  *----------------------------------------------------------------------------
+  * crossings of each output in each period (glitches, double toggles)
+  *----------------------------------------------------------------------------
+  let k = 1
+  while k < 11
+    let tk = 10n + k*tper
+    let tk1 = tk + tper
+    let n = k - 3
+    * ph1 ph1e ph2 clk_d ckq par parb par_q ph1p0 ph1p1 ph2p0 ph2p1
+    let cr = vector(12)
+    let mk = (t1 ge tk) * (t1 lt tk1)
+    let si = 0
+    foreach sig ph1 ph1e ph2 clk_d ckq par parb par_q ph1p0 ph1p1 ph2p0 ph2p1
+      let dv = v($sig) gt h
+      let tr = abs(dv[1,np-1] - dv[0,np-2])*mk
+      let cr[si] = floor(mean(tr)*length(tr) + 0.5)
+      let si = si + 1
     end
-    * gate fall of ph2 type that precedes this period's ph1 rise: the gated ph2 of the previous period
-    let tq = tn - 3n
-    meas tran vq0 find v(ph2p0) at=$&tq
-    if vq0 > h
-      meas tran f2g when v(ph2p0)=$&h fall=1 td=$&tq
-    else
-      meas tran f2g when v(ph2p1)=$&h fall=1 td=$&tq
+    * wanted: two crossings a period for the phases and clk_d, ckq none in
+    * reset and one in period 0, par, parb and par_q one from period 1 on
+    let got = unitvec(9)
+    let want = 2*unitvec(9)
+    let want[4] = 2*(n gt 0) + (n eq 0)
+    let want[5] = (n gt 0)
+    let want[6] = (n gt 0)
+    let want[7] = (n gt 0)
+    let si = 0
+    while si < 8
+      let got[si] = cr[si]
+      let si = si + 1
     end
-    let lastf1 = max(f1, f1g)
-    let firstr2 = min(r2, r2g)
+    let got[8] = cr[8] + cr[9]
+    let want[8] = 2
+    let wantg2 = 2
+    let gotg2 = cr[10] + cr[11]
+    let si = 0
+    foreach sig ph1 ph1e ph2 clk_d ckq par parb par_q ph1p0+ph1p1
+      let g = got[si]
+      let w = want[si]
+      if g <> w
+        echo "violation: run $&run k $&k $sig crossed $&g times, want $&w"
+        let viol = viol + 1
+      end
+      let si = si + 1
+    end
+    if gotg2 <> wantg2
+      echo "violation: run $&run k $&k ph2p0+ph2p1 crossed $&gotg2 times, want 2"
+      let viol = viol + 1
+    end
+    let k = k + 1
+  end
+
+  *----------------------------------------------------------------------------
+  * edges of each period against the contract
+  *----------------------------------------------------------------------------
+  let spanA = 0
+  let spanB = 0
+  let k = 1
+  while k < 11
+    let tk = 10n + k*tper
+    let tb = tk + tper/2
+    let tk1 = tk + tper
+    let n = k - 3
+    * par of this period (0 through period 0), read in mid ph1
+    let want = 0
+    if n > 0
+      let want = n - 2*floor(n/2)
+    end
+    let tmid = tk + tper/4
+    meas tran pnow find v(par) at=$&tmid
+    meas tran pbnow find v(parb) at=$&tmid
+    if abs(pnow/vs - want) > 0.1
+      echo "violation: run $&run k $&k par $&pnow in ph1, want $&want"
+      let viol = viol + 1
+    end
+    if abs(pbnow/vs - 1 + want) > 0.1
+      echo "violation: run $&run k $&k parb $&pbnow in ph1"
+      let viol = viol + 1
+    end
+    * par and parb steady from the ph1 rise to the end of the period
+    let tpf = tk + tper/4
+    let tpt = tk1 - 0.5n
+    meas tran pmin min v(par) from=$&tpf to=$&tpt
+    meas tran pmax max v(par) from=$&tpf to=$&tpt
+    meas tran pbmin min v(parb) from=$&tpf to=$&tpt
+    meas tran pbmax max v(parb) from=$&tpf to=$&tpt
+    if want > 0.5
+      let bad = (pmin lt hi) + (pbmax gt lo)
+    else
+      let bad = (pmax gt lo) + (pbmin lt hi)
+    end
+    if bad > 0
+      echo "violation: run $&run k $&k par or parb moved in the period ($&pmin $&pmax $&pbmin $&pbmax V)"
+      let viol = viol + 1
+    end
+    * the active gated copies of this period and of the ph2 that ends at tk
+    let tprev = tk - 5n
+    meas tran pprev find v(par) at=$&tprev
+    * cluster A
+    let f2 = tend
+    let f2g = tend
+    let fcd = tend
+    let r1 = tend
+    let r1e = tend
+    let r1g = tend
+    let fcq = tend
+    meas tran f2 when v(ph2)=$&h fall=1 td=$&tk
+    if pprev > h
+      meas tran f2g when v(ph2p1)=$&h fall=1 td=$&tk
+    else
+      meas tran f2g when v(ph2p0)=$&h fall=1 td=$&tk
+    end
+    meas tran fcd when v(clk_d)=$&h fall=1 td=$&tk
+    meas tran r1 when v(ph1)=$&h rise=1 td=$&tk
+    meas tran r1e when v(ph1e)=$&h rise=1 td=$&tk
+    if want > 0.5
+      meas tran r1g when v(ph1p1)=$&h rise=1 td=$&tk
+    else
+      meas tran r1g when v(ph1p0)=$&h rise=1 td=$&tk
+    end
     let lastf2 = max(f2, f2g)
     let firstr1 = min(min(r1, r1e), r1g)
-    let gap12 = (firstr2 - lastf1)*1e9
-    let gap21 = (firstr1 - lastf2)*1e9
-    let ld = (f1 - f1e)*1e9
-    let er = abs(r1e - r1)*1e9
-    * par edge of this period: between the ph2 fall and the ph1 rise
-    meas tran tpar when v(par)=$&h cross=1 td=$&tm
-    let pmargin_a = (tpar - lastf2)*1e9
-    let pmargin_b = (firstr1 - tpar)*1e9
-    let cd = (rcd - r2)*1e9
-    let cq1 = (rcq - r1)*1e9
-    let cq2 = (fcq - f1)*1e9
-    meas tran cqph2 max v(ckq) from=$&r2 to=$&tnext
-    echo "  period $&n: gap12 $&gap12 gap21 $&gap21 ph1e_lead $&ld ph1e_rise_skew $&er par $&p1 $&p2 parb $&pb1 gated act $&act1 $&act2 idle $&idle1 $&idle2 clk_d $&cd ckq $&cq1 $&cq2 ckq_in_ph2 $&cqph2"
-    if n > 2
-      let g12 = min(g12, gap12)
-      let g21 = min(g21, gap21)
-      let lead = min(lead, ld)
-      let erise = max(erise, er)
-      let cdr = min(cdr, cd)
-      let cdmax = max(cdmax, cd)
-      let cqr = min(cqr, cq1)
-      let cqf = max(cqf, cq2)
-      if cqph2 > 0.1*vsup
-        let fails = fails + 1
+    let lastr1 = max(max(r1, r1e), r1g)
+    let gapA = (firstr1 - lastf2)*1e9
+    if gapA < 3
+      echo "violation: run $&run k $&k ph2 to ph1 gap $&gapA ns"
+      let viol = viol + 1
+    end
+    let skew1 = (lastr1 - firstr1)*1e9
+    if skew1 > 0.5
+      echo "violation: run $&run k $&k ph1-type rises spread $&skew1 ns"
+      let viol = viol + 1
+    end
+    if fcd < f2
+      echo "violation: run $&run k $&k clk_d fell before ph2"
+      let viol = viol + 1
+    end
+    if n > 0
+      meas tran fcq when v(ckq)=$&h fall=1 td=$&tk
+      let dcq = abs(fcq - r1e)*1e9
+      if dcq > 0.5
+        echo "violation: run $&run k $&k ckq fall $&dcq ns from the ph1e rise"
+        let viol = viol + 1
       end
-      * par: 0 in period 3 (first after release), then alternating; constant over the period; parb its complement
-      let want = (n - 3) - 2*floor((n - 3)/2)
-      if abs(p1/vsup - want) > 0.1
-        let fails = fails + 1
+      let tpar = tend
+      meas tran tpar when v(par)=$&h cross=1 td=$&tk
+      let tparb = tend
+      meas tran tparb when v(parb)=$&h cross=1 td=$&tk
+      let pa = (min(tpar, tparb) - lastf2)*1e9
+      let pb = (firstr1 - max(tpar, tparb))*1e9
+      if pa < 0
+        echo "violation: run $&run k $&k par moved $&pa ns after the last ph2 fall"
+        let viol = viol + 1
       end
-      if abs(p2/vsup - want) > 0.1
-        let fails = fails + 1
-      end
-      if abs(pb1/vsup - 1 + want) > 0.1
-        let fails = fails + 1
-      end
-      if idle1 > 0.1*vsup
-        let fails = fails + 1
-      end
-      if idle2 > 0.1*vsup
-        let fails = fails + 1
-      end
-      if act1 < 0.9*vsup
-        let fails = fails + 1
-      end
-      if act2 < 0.9*vsup
-        let fails = fails + 1
+      if pb < 0
+        echo "violation: run $&run k $&k par moved $&pb ns before the first ph1 rise"
+        let viol = viol + 1
       end
     end
-    if n > 3
-      let pa = min(pa, pmargin_a)
-      let pb = min(pb, pmargin_b)
+    if n > 0
+      let endA = max(max(lastr1, fcd), max(fcq, max(tpar, tparb)))
+    else
+      let endA = max(lastr1, fcd)
     end
-    if n < 3
-      if p1 > h
-        let fails = fails + 1
+    let spanA = max(spanA, (endA - tk)*1e9)
+    * ckq low through ph1, from 1 ns after the ph1e rise
+    let tlow = r1e + 1n
+    meas tran cqph1 max v(ckq) from=$&tlow to=$&tb
+    if cqph1 > lo
+      echo "violation: run $&run k $&k ckq high in ph1 ($&cqph1 V)"
+      let viol = viol + 1
+    end
+    * cluster B
+    let f1e = tend
+    let f1 = tend
+    let f1g = tend
+    let r2 = tend
+    let r2g = tend
+    let rcd = tend
+    meas tran f1e when v(ph1e)=$&h fall=1 td=$&tb
+    meas tran f1 when v(ph1)=$&h fall=1 td=$&tb
+    if want > 0.5
+      meas tran f1g when v(ph1p1)=$&h fall=1 td=$&tb
+      meas tran r2g when v(ph2p1)=$&h rise=1 td=$&tb
+    else
+      meas tran f1g when v(ph1p0)=$&h fall=1 td=$&tb
+      meas tran r2g when v(ph2p0)=$&h rise=1 td=$&tb
+    end
+    meas tran r2 when v(ph2)=$&h rise=1 td=$&tb
+    meas tran rcd when v(clk_d)=$&h rise=1 td=$&tb
+    let lead = (min(f1, f1g) - f1e)*1e9
+    if lead < 1.5
+      echo "violation: run $&run k $&k ph1e leads ph1 by $&lead ns"
+      let viol = viol + 1
+    end
+    let gapB = (min(r2, r2g) - max(f1, f1g))*1e9
+    if gapB < 10
+      echo "violation: run $&run k $&k ph1 to ph2 gap $&gapB ns"
+      let viol = viol + 1
+    end
+    let cdd = (rcd - r2)*1e9
+    if cdd < 2
+      echo "violation: run $&run k $&k clk_d $&cdd ns after ph2"
+      let viol = viol + 1
+    end
+    if cdd > 5
+      echo "violation: run $&run k $&k clk_d $&cdd ns after ph2"
+      let viol = viol + 1
+    end
+    let endB = max(rcd, max(r2, r2g))
+    if n > -1
+      let rcq = tend
+      meas tran rcq when v(ckq)=$&h rise=1 td=$&tb
+      let dcq = abs(rcq - f1e)*1e9
+      if dcq > 0.5
+        echo "violation: run $&run k $&k ckq rise $&dcq ns from the ph1e fall"
+        let viol = viol + 1
+      end
+      * ckq high from its rise through ph2 to the next ph1e rise
+      let tcq = rcq + 1n
+      let tcq2 = tk1 - 0.5n
+      meas tran cqmin min v(ckq) from=$&tcq to=$&tcq2
+      if cqmin < hi
+        echo "violation: run $&run k $&k ckq low after its rise ($&cqmin V)"
+        let viol = viol + 1
+      end
+      * par_q: par of this period from 1 ns after the ckq rise to the next one
+      let tnext = tk1 + tper/2
+      meas tran pqmin min v(par_q) from=$&tcq to=$&tnext
+      meas tran pqmax max v(par_q) from=$&tcq to=$&tnext
+      if want > 0.5
+        if pqmin < hi
+          echo "violation: run $&run k $&k par_q low in its period ($&pqmin V)"
+          let viol = viol + 1
+        end
+      else
+        if pqmax > lo
+          echo "violation: run $&run k $&k par_q high in its period ($&pqmax V)"
+          let viol = viol + 1
+        end
+      end
+      if n > 0
+        let tpq = tend
+        meas tran tpq when v(par_q)=$&h cross=1 td=$&tb
+        let dpq = (tpq - rcq)*1e9
+        if dpq < -0.5
+          echo "violation: run $&run k $&k par_q moved $&dpq ns from the ckq rise"
+          let viol = viol + 1
+        end
+        let endB = max(endB, tpq)
       end
     end
-    let n = n + 1
+    let spanB = max(spanB, (endB - tb)*1e9)
+
+    * edge times of period 6 (n = 3, par 1), short-step run
+    if k = 6
+      if longstep < 0.5
+        let d = (f2 - tk)*1e9
+        echo "a_ph2_fall_ns_hs$&rate = $&d"
+        let d = (f2g - tk)*1e9
+        echo "a_ph2p_fall_ns_hs$&rate = $&d"
+        let d = (fcd - tk)*1e9
+        echo "a_clk_d_fall_ns_hs$&rate = $&d"
+        let d = (tpar - tk)*1e9
+        echo "a_par_ns_hs$&rate = $&d"
+        let d = (tparb - tk)*1e9
+        echo "a_parb_ns_hs$&rate = $&d"
+        let d = (r1e - tk)*1e9
+        echo "a_ph1e_rise_ns_hs$&rate = $&d"
+        let d = (r1 - tk)*1e9
+        echo "a_ph1_rise_ns_hs$&rate = $&d"
+        let d = (r1g - tk)*1e9
+        echo "a_ph1p_rise_ns_hs$&rate = $&d"
+        let d = (fcq - tk)*1e9
+        echo "a_ckq_fall_ns_hs$&rate = $&d"
+        let d = gapA
+        echo "a_gap_ns_hs$&rate = $&d"
+        let d = (f1e - tb)*1e9
+        echo "b_ph1e_fall_ns_hs$&rate = $&d"
+        let d = (rcq - tb)*1e9
+        echo "b_ckq_rise_ns_hs$&rate = $&d"
+        let d = (tpq - tb)*1e9
+        echo "b_par_q_ns_hs$&rate = $&d"
+        let d = (f1 - tb)*1e9
+        echo "b_ph1_fall_ns_hs$&rate = $&d"
+        let d = (f1g - tb)*1e9
+        echo "b_ph1p_fall_ns_hs$&rate = $&d"
+        let d = (r2 - tb)*1e9
+        echo "b_ph2_rise_ns_hs$&rate = $&d"
+        let d = (r2g - tb)*1e9
+        echo "b_ph2p_rise_ns_hs$&rate = $&d"
+        let d = (rcd - tb)*1e9
+        echo "b_clk_d_rise_ns_hs$&rate = $&d"
+        echo "b_ph1e_lead_ns_hs$&rate = $&lead"
+        echo "b_gap_ns_hs$&rate = $&gapB"
+        echo "b_clk_d_after_ph2_ns_hs$&rate = $&cdd"
+      end
+    end
+    let k = k + 1
   end
-  echo "gap_ph1_ph2_ns_hs$&rate = $&g12"
-  echo "gap_ph2_ph1_ns_hs$&rate = $&g21"
-  echo "ph1e_lead_ns_hs$&rate = $&lead"
-  echo "ph1e_rise_skew_ns_hs$&rate = $&erise"
-  echo "par_after_ph2_fall_ns_hs$&rate = $&pa"
-  echo "par_before_ph1_rise_ns_hs$&rate = $&pb"
-  echo "clk_d_after_ph2_rise_min_ns_hs$&rate = $&cdr"
-  echo "clk_d_after_ph2_rise_max_ns_hs$&rate = $&cdmax"
-  echo "ckq_rise_after_ph1_rise_ns_hs$&rate = $&cqr"
-  echo "ckq_fall_after_ph1_fall_ns_hs$&rate = $&cqf"
-  * edges (10% to 90%) into 0.5 pF and phase widths, period 5
-  let t5 = 10n + 5*tper
-  let lo = 0.1*vsup
-  let hi = 0.9*vsup
-  meas tran e1r trig v(ph1) val=$&lo rise=1 td=$&t5 targ v(ph1) val=$&hi rise=1 td=$&t5
-  meas tran e1f trig v(ph1) val=$&hi fall=1 td=$&t5 targ v(ph1) val=$&lo fall=1 td=$&t5
-  meas tran e2r trig v(ph2) val=$&lo rise=1 td=$&t5 targ v(ph2) val=$&hi rise=1 td=$&t5
-  meas tran e2f trig v(ph2) val=$&hi fall=1 td=$&t5 targ v(ph2) val=$&lo fall=1 td=$&t5
-  meas tran epr trig v(par) val=$&lo rise=1 td=$&t5 targ v(par) val=$&hi rise=1 td=$&t5
-  let emax = max(max(max(e1r, e1f), max(e2r, e2f)), epr)*1e9
-  echo "edge_10_90_max_ns_hs$&rate = $&emax"
-  meas tran w1a when v(ph1)=$&h rise=1 td=$&t5
-  meas tran w1b when v(ph1)=$&h fall=1 td=$&t5
-  meas tran w2a when v(ph2)=$&h rise=1 td=$&t5
-  meas tran w2b when v(ph2)=$&h fall=1 td=$&w2a
-  let wid1 = (w1b - w1a)*1e9
-  let wid2 = (w2b - w2a)*1e9
-  echo "ph1_width_ns_hs$&rate = $&wid1"
-  echo "ph2_width_ns_hs$&rate = $&wid2"
-  let tcf = t5 + tper/2 + 0.5n
-  let d1f = (w1b - tcf)*1e9
-  echo "ph1_fall_after_clk_fall_ns_hs$&rate = $&d1f"
-  let ta = 10n + 4*tper
-  let tb = 10n + 12*tper
-  meas tran iav avg i(vdd) from=$&ta to=$&tb
-  let i_ua = -iav*1e6
-  echo "i_clkgen_ua_hs$&rate = $&i_ua"
-  let rr = rr + 1
-end
-echo "clk_fails = $&fails"
-meas tran tpx when v(par)=0.6 cross=2
-let t0d = tpx - 3n
-let kk = 0
-while kk < 16
-  let tq = t0d + kk*0.25n
-  foreach nd xc.ph2core ph2 xc.fckn xc.fck xc.fsl xc.fslb xc.fpm xc.fpmb xc.fps par xc.dp
-    meas tran zz find v($nd) at=$&tq
-    echo "dbg2 $&kk $nd $&zz"
+  if longstep < 0.5
+    echo "a_span_ns_hs$&rate = $&spanA"
+    echo "b_span_ns_hs$&rate = $&spanB"
+    echo "rst_release_ns_hs$&rate = $&rstrel"
+    let ta = 10n + 4*tper
+    let tb = 10n + 12*tper
+    meas tran iav avg i(vdd) from=$&ta to=$&tb
+    let iua = -iav*1e6
+    echo "i_clkgen_ua_hs$&rate = $&iua"
   end
-  let kk = kk + 1
+  if spanA > 8
+    echo "violation: run $&run cluster A spans $&spanA ns"
+    let viol = viol + 1
+  end
+  let run = run + 1
 end
-let kk = 1
-while kk < 14
-  meas tran tpx when v(par)=0.6 cross=$&kk
-  let per = (tpx - 10n)/1562.5n
-  echo "dbg par cross $&kk at period $&per"
-  let kk = kk + 1
-end
-save all
-* tgate on-resistance (10 mV across it) at 0.35 V (vcmi), 0.5, 0.6 and 0.7 V
-foreach vt 0.35 0.5 0.6 0.7
-  alter vta dc = $vt
-  let vb = $vt - 0.01
-  alter vtb dc = $&vb
-  op
-  let ron = 0.01/abs(vtb#branch)/1000
-  echo "tgate_ron_kohm_at_$vt = $&ron"
-  let tau = ron*1000*300f*1e9
-  echo "tgate_tau_300ff_ns_at_$vt = $&tau"
-end
-rusage all
+echo "clk_violations = $&viol"
+rusage totiter traniter tranpoints trancuriters
 .endc
 .end
