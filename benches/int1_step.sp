@@ -60,8 +60,9 @@ vph2 ph2 0 pwl(0 0 {T/2+10n} 0 {T/2+11n} {vdd} {T-4n} {vdd} {T-3n} 0
 vpar par 0 0
 * rst released at the start of period 2 (a clock rising edge), before its ph1
 vrst rst 0 pwl(0 {vdd} {2*T} {vdd} {2*T+1n} 0)
-* code: all 1 from 5 ns after the preset period's ph1 fall, all 0 from 5 ns after the step's
-vd dd 0 pwl(0 0 {2.5*T+4n} 0 {2.5*T+5n} {vdd} {3.5*T+4n} {vdd} {3.5*T+5n} 0)
+* code lines lo (1 below a threshold): the preset's code 15 keeps them all 0; the step's code 0
+* sets them all 1 from 5 ns after its ph1 fall
+vlo dd 0 pwl(0 0 {3.5*T+4n} 0 {3.5*T+5n} {vdd})
 * input: +0.4 V differential in the preset period's ph1, common mode 0.6 V otherwise; it moves in
 * ph2, while the bootstrapped switches are off
 vinp inp 0 pwl(0 0.6 {1.5*T+20n} 0.6 {1.5*T+21n} 0.8 {2.5*T+20n} 0.8 {2.5*T+21n} 0.6)

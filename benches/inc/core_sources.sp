@@ -47,10 +47,17 @@ vrst rstn  0      pwl(0 0 {trel} 0 {trel + 1n} {vdd})
 * breakpoints on clkgen's edge clusters
 *------------------------------------------------------------------------------
 * These sources drive nothing. Their corners make ngspice end a step on each
-* internal edge of clkgen, so no step spans an edge (the times after each clk
-* edge are clkgen's, from clk_dev).
-.param ba1 = 1.5n  ba2 = 3n   ba3 = 5n   ba4 = 7n
-.param bb1 = 1.5n  bb2 = 3.5n bb3 = 6n   bb4 = 14n
+* main edge of clkgen, so no step spans an edge. Times after each clk edge are
+* clk_dev's, chosen by the supply: ss corners at 1.08 V, ff at 1.32 V.
+* A: ph2 fall, par, ckq fall, ph1 rise.  B: ckq rise, ph1 fall, ph2 rise, clk_d rise.
+.param ba1 = {vdd < 1.1 ? 1.60n : (vdd > 1.3 ? 1.06n : 1.23n)}
+.param ba2 = {vdd < 1.1 ? 2.85n : (vdd > 1.3 ? 1.60n : 2.01n)}
+.param ba3 = {vdd < 1.1 ? 7.05n : (vdd > 1.3 ? 4.26n : 5.27n)}
+.param ba4 = {vdd < 1.1 ? 7.45n : (vdd > 1.3 ? 4.39n : 5.50n)}
+.param bb1 = {vdd < 1.1 ? 1.45n : (vdd > 1.3 ? 0.95n : 1.15n)}
+.param bb2 = {vdd < 1.1 ? 4.85n : (vdd > 1.3 ? 2.69n : 3.50n)}
+.param bb3 = {vdd < 1.1 ? 21.7n : (vdd > 1.3 ? 13.2n : 16.5n)}
+.param bb4 = {vdd < 1.1 ? 25.8n : (vdd > 1.3 ? 15.4n : 19.5n)}
 vbpa bpa 0 pulse(0 1 {T + ba1} {ba2 - ba1} {ba4 - ba3} {ba3 - ba2} {T})
 rbpa bpa 0 1meg
 vbpb bpb 0 pulse(0 1 {T + T/2 + bb1} {bb2 - bb1} {bb4 - bb3} {bb3 - bb2} {T})
