@@ -24,6 +24,10 @@ xd3 ibx3 ibx3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 
 * ---- ph2
 x2 vdd 0 s2p s2n o2p o2n ib2 vcm hs ota
+cw2a o2p 0 50f
+cw2b o2n 0 50f
+cw2c s2p 0 50f
+cw2d s2n 0 50f
 vj2p o2p f2p dc 0 ac {vac/2}
 vj2n o2n f2n dc 0 ac {-vac/2}
 ij2p 0 f2p dc 0 ac {iac/2}
@@ -41,6 +45,10 @@ ld2n d2n s2n 1e6
 
 * ---- ph1
 x1 vdd 0 s1p s1n o1p o1n ib1 vcm hs ota
+cw1a o1p 0 50f
+cw1b o1n 0 50f
+cw1c s1p 0 50f
+cw1d s1n 0 50f
 vj1p o1p f1p dc 0 ac {vac/2}
 vj1n o1n f1n dc 0 ac {-vac/2}
 ij1p 0 f1p dc 0 ac {iac/2}

@@ -17,6 +17,10 @@ xd2 ibx2 ibx2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 
 * ---- ph2: Cf1 = 2.4 pF per side from output to summing node, 17 x 100 fF of DAC top plates on it
 x2 vdd 0 s2p s2n o2p o2n ib2 vcm hs ota
+cw2a o2p 0 50f
+cw2b o2n 0 50f
+cw2c s2p 0 50f
+cw2d s2n 0 50f
 vj2p o2p f2p dc 0 ac {vac/2}
 vj2n o2n f2n dc 0 ac {-vac/2}
 ij2p 0 f2p dc 0 ac {iac/2}
@@ -33,6 +37,10 @@ ld2n d2n s2n 1e6
 
 * ---- ph1: DAC top plates off the summing node; the output carries the biquad's C1 and C2
 x1 vdd 0 s1p s1n o1p o1n ib1 vcm hs ota
+cw1a o1p 0 50f
+cw1b o1n 0 50f
+cw1c s1p 0 50f
+cw1d s1n 0 50f
 vj1p o1p f1p dc 0 ac {vac/2}
 vj1n o1n f1n dc 0 ac {-vac/2}
 ij1p 0 f1p dc 0 ac {iac/2}

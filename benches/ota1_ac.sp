@@ -19,6 +19,11 @@ cfp outp inn 2.4p
 cfn outn inp 2.4p
 cdp inp 0 1.7p
 cdn inn 0 1.7p
+* wire loads: 50 fF on each output and summing node (the implementation contract)
+cwop outp 0 50f
+cwon outn 0 50f
+cwip inp 0 50f
+cwin inn 0 50f
 bsp dcp 0 v='v(vcmi)+0.5*(v(outp)-v(outn))'
 bsn dcn 0 v='v(vcmi)-0.5*(v(outp)-v(outn))'
 lfp dcp inn 1e6

@@ -127,4 +127,12 @@ xsgbn2 vdd vss gbn wn ph2p0 ph2p0b passgate
 xmrsa sa rst vcmi vss sg13_lv_nmos w=1u l=0.13u
 xmrsb sb rst vcmi vss sg13_lv_nmos w=1u l=0.13u
 xrsw vdd vss wp wn rst rstb passgate
+
+* ---- wire loads until the biquad is drawn (the implementation contract)
+cwsa   sa   vss 50f
+cwsb   sb   vss 50f
+cwwp   wp   vss 50f
+cwwn   wn   vss 50f
+cwdacp dacp vss 100f
+cwdacn dacn vss 100f
 .ends biquad

@@ -60,4 +60,14 @@ xcfp vdd vss sp i1p rst vcmi cf1
 xcfn vdd vss sn i1n rst vcmi cf1
 xrsto vdd vss i1p i1n rst tgate
 xota vdd vss sn sp i1p i1n ib vcm hs ota
+
+*------------------------------------------------------------------------------
+* wire loads until the first integrator is drawn (the implementation contract)
+*------------------------------------------------------------------------------
+cwsp   sp   vss 50f
+cwsn   sn   vss 50f
+cwi1p  i1p  vss 50f
+cwi1n  i1n  vss 50f
+cwbusp busp vss 100f
+cwbusn busn vss 100f
 .ends int1

@@ -1,10 +1,9 @@
-* ota_dev: design bench for the ota cell (OTA1 on ib1 from the bias cell), one corner.
-* Run with --schematic (it reads device parameters by name):
-*   signoff sim signoff/alongcal.toml ota_dev --corner tt --schematic
-* Prints: supply current; branch currents; gm of the input pair, load, M5 and fixed output source;
-* each device's VDS over its saturation voltage; open-loop gain at the output CM and at 0.3 and
-* 0.42 V differential; input-referred noise; and the ph2 step (-0.25 V to +0.25 V differential,
-* 15 DAC elements switched) with its settling time to 0.05% of the step.
+* ota_dev
+*------------------------------------------------------------------------------
+* ota_dev.sp    OTA1 design bench at one corner
+*------------------------------------------------------------------------------
+* It reads device parameters by name, so run it with --schematic once ota is drawn.
+
 .param vdd=1.2
 .param hs=1
 .param vdo=0
@@ -45,6 +44,11 @@ cdsp sp bp 1.5p
 cdsn sn bn 1.5p
 cd2p sp 0 0.2p
 cd2n sn 0 0.2p
+* wiring estimate until int1 is drawn: 50 fF on each output and summing node
+cwop stp 0 50f
+cwon stn 0 50f
+cwsp sp 0 50f
+cwsn sn 0 50f
 bsp dcp 0 v='v(vcmi)+0.5*(v(stp)-v(stn)+0.25)'
 bsn dcn 0 v='v(vcmi)-0.5*(v(stp)-v(stn)+0.25)'
 lsp dcp sn 1e6

@@ -6,9 +6,11 @@
 * and clkgen releases its reset at 4 T, which starts period n = 0 with ph1.
 .include spice/alongcal.spice
 
-* Whole-core decks run at reltol 1e-3: their figures are 200-code means and an
-* fs/2 estimate, and the settling and loop benches keep the configuration's 1e-4.
-.options reltol=1e-3
+* Whole-core decks run at reltol 1e-3, chgtol 0.1 fC and abstol 0.1 nA: their
+* figures are 200-code means and an fs/2 estimate, while the settling and loop
+* benches keep the configuration's tolerances. A looser trtol let the latches
+* stall undecided (doc/notes/whole-core-solver.md).
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10
 
 .param T    = {hs > 0.5 ? 390.625e-9 : 1562.5e-9}
 .param trel = {3.25 * T}
@@ -44,24 +46,20 @@ lck  ck_r  clk    2n
 vrst rstn  0      pwl(0 0 {trel} 0 {trel + 1n} {vdd})
 
 *------------------------------------------------------------------------------
-* breakpoints on clkgen's edge clusters
+* breakpoints around clkgen's delayed edges
 *------------------------------------------------------------------------------
-* These sources drive nothing. Their corners make ngspice end a step on each
-* main edge of clkgen, so no step spans an edge. Times after each clk edge are
-* clk_dev's, chosen by the supply: ss corners at 1.08 V, ff at 1.32 V.
-* A: ph2 fall, par, ckq fall, ph1 rise.  B: ckq rise, ph1 fall, ph2 rise, clk_d rise.
-.param ba1 = {vdd < 1.1 ? 1.60n : (vdd > 1.3 ? 1.06n : 1.23n)}
-.param ba2 = {vdd < 1.1 ? 2.85n : (vdd > 1.3 ? 1.60n : 2.01n)}
-.param ba3 = {vdd < 1.1 ? 7.05n : (vdd > 1.3 ? 4.26n : 5.27n)}
-.param ba4 = {vdd < 1.1 ? 7.45n : (vdd > 1.3 ? 4.39n : 5.50n)}
-.param bb1 = {vdd < 1.1 ? 1.45n : (vdd > 1.3 ? 0.95n : 1.15n)}
-.param bb2 = {vdd < 1.1 ? 4.85n : (vdd > 1.3 ? 2.69n : 3.50n)}
-.param bb3 = {vdd < 1.1 ? 21.7n : (vdd > 1.3 ? 13.2n : 16.5n)}
-.param bb4 = {vdd < 1.1 ? 25.8n : (vdd > 1.3 ? 15.4n : 19.5n)}
-vbpa bpa 0 pulse(0 1 {T + ba1} {ba2 - ba1} {ba4 - ba3} {ba3 - ba2} {T})
-rbpa bpa 0 1meg
-vbpb bpb 0 pulse(0 1 {T + T/2 + bb1} {bb2 - bb1} {bb4 - bb3} {bb3 - bb2} {T})
-rbpb bpb 0 1meg
+* This source drives nothing. Its corners bracket the two edges that come late
+* after a clk edge, the ph1 rise and the ph2 rise, so no long step runs into
+* them: after a breakpoint ngspice takes at most a tenth of the way to the next.
+* Breakpoints cost points, so the clk edges themselves carry none beyond the
+* clock source's own. Times after each clk edge are clk_dev's, by supply (ss
+* corners at 1.08 V, ff at 1.32 V).
+.param ba1 = {vdd < 1.1 ? 6.2n  : (vdd > 1.3 ? 3.4n  : 4.4n)}
+.param ba2 = {vdd < 1.1 ? 8.5n  : (vdd > 1.3 ? 5.2n  : 6.3n)}
+.param bb1 = {vdd < 1.1 ? 20.3n : (vdd > 1.3 ? 12.0n : 15.3n)}
+.param bb2 = {vdd < 1.1 ? 22.5n : (vdd > 1.3 ? 14.0n : 17.3n)}
+vbp bp 0 pulse(0 1 {T + ba1} {ba2 - ba1} {bb2 - bb1} {T/2 + bb1 - ba2} {T})
+rbp bp 0 1meg
 
 *------------------------------------------------------------------------------
 * the core
