@@ -1,8 +1,10 @@
-# alongcal: build the netlists, run the typical corner, run the tests.
-#   make          netlist every cell and run the whole modulator at the typical corner (mod_dc)
-#   make cells    netlist the xschem leaf cells into build/cells/
-#   make schematics  rewrite the leaf cells' schematics from their generators in cells/gen/
-#   make test     what CI runs: the model's tests, then the whole sign-off run
+# -----------------------------------------------------------------------------
+# Makefile    Netlists, the typical run and the tests of alongcal
+# -----------------------------------------------------------------------------
+#   make             netlist every cell and run the whole modulator at typical (mod_dc_short)
+#   make cells       netlist the xschem leaf cells into build/cells/
+#   make schematics  rewrite the five cells still written by cells/gen/
+#   make test        what CI runs: the script and model tests, then the whole sign-off run
 # signoff (the project's sign-off tool) must be on PATH; only SIGNOFF PASS is signed off.
 
 SHELL      := /bin/bash
@@ -28,7 +30,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym | build/xhome/.xschem
 build/xhome/.xschem:
 	mkdir -p $@
 
-# The leaf schematics are generated: cells/gen/NAME.py writes cells/*.sch and *.sym.
+# bias, bootsw, cf1, dac1 and tgate are still written by cells/gen/; the other cells are drawn.
 GENERATORS := cells/gen/int1_cells.py cells/gen/tgate_cells.py cells/gen/bias.py
 
 schematics:
@@ -42,7 +44,7 @@ check-schematics:
 	@echo "schematics: $$(ls build/gen | wc -l) files equal to their generators' output"
 
 typical: cells
-	signoff sim $(CONFIG) mod_dc --corner tt
+	signoff sim $(CONFIG) mod_dc_short --corner tt
 
 test: check-schematics cells
 	python3 -m pytest -q model/tests tests

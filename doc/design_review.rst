@@ -1,44 +1,180 @@
-alongcal: cases from the second review of the plan
-===================================================
+alongcal design review table
+============================
 
-The second review read the alongcal architecture and the specification; nothing was
-simulated there. Each case below was checked here with the shortest run that shows it, and is
-entered because it held for the plan. The project's review table (``doc/review.md``) names
-the test or pending row that carries each one on.
+Each finding of the alongcal design review (the plan's R1 to R13), of the second review of the
+plan (cases 1 and 2, below the table) and of the review of the first cut (1.1 to 1.12) has a
+row. "Covered" stands only where a test that runs in CI checks it; "pending" names the row of
+``signoff/pending`` that holds it.
 
-1. The overload flag rises on valid inputs
-------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 28 28
 
-The plan's engine (the alongcal architecture, section 5) raises ``ovl`` when ``|y| = 15`` on 4
-of 8 codes, discards every dump during which it rose, and suggests that the system pulse
-``rstn`` on it. At a valid DC input of 0.92 FS the mean code is 13.8, so at least 40% of the
-odd codes are 15 and some windows of 8 hold four of them.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R1
+     - The correction's sign doubled the mismatch.
+     - High
+     - T[j] = -acc/(5 2^len) estimates e_j - e_ref.
+     - Model test ``test_plus_five_percent_element_reads_plus_0050``; bench-script test
+       ``test_fs2_estimate_sign_and_size`` (covered). RTL bench and sign-flip patch: pending
+       ``engine``.
+   * - R2
+     - par could pair with the wrong code.
+     - High
+     - par_q is taken on the latches' clock beside the codes.
+     - Row ``clk_contract`` (par_q is the par of its own period, every corner) and fault
+       ``par_delay`` that must fail it (covered).
+   * - R3
+     - Reset or overload could lock the loop at +-15.
+     - High
+     - Reset clears every feedback capacitor and neutralises drives, clocks and latches.
+     - mod_dc's stuck check (tested by ``test_mod_dc_fails_a_locked_stream``); row
+       ``recovery`` (pending ``alongcal:spec:recovery``).
+   * - R4
+     - Each rotation stepped the input gain.
+     - Medium
+     - Gain factor in the engine; the model samples on the in-service set.
+     - Pending ``model``, ``engine``.
+   * - R5
+     - Dumps in reset or overload were stored.
+     - Medium
+     - Discard rules in the engine.
+     - Pending ``engine``.
+   * - R6
+     - The CMFB resistor did not scale with hs.
+     - High
+     - The ota switches its rppd resistor by hs (R at hs 1, about 2.4 R at hs 0, set by the
+       measured Gm and pole; doc/notes/ota-settling-slew.md).
+     - Rows ``ota1_gain`` and ``int1_settle_ls`` at hs 0 (covered).
+   * - R7
+     - Phase margin was budgeted in ph2 only.
+     - High
+     - ph1 sets the non-dominant pole.
+     - Rows ``pm_ota1``, ``pm_ota2`` judge the worse of ph1 and ph2 (covered).
+   * - R8
+     - int1_step could clip and pass.
+     - Medium
+     - Preset, then a 0.5 V step; the figure fails off 2%.
+     - Fault ``half_cf1`` must fail ``int1_settle_hs`` (covered).
+   * - R9
+     - Full scale was ambiguous for mod_dc.
+     - Medium
+     - xin of the 0.8 V differential peak; a stuck stream fails.
+     - ``test_mod_dc_error_against_half_scale`` (covered); the row is pending
+       ``alongcal:spec:mod_dc``.
+   * - R10
+     - The noise budget was optimistic.
+     - Medium
+     - ota1_ac prints OTA1's noise from .noise, an estimate.
+     - ota1_ac's printed figures (covered); 84 dB from noise not reached, pending
+       ``ota1-noise``.
+   * - R11
+     - The run budget did not fit.
+     - High
+     - Fewer devices, edge clusters, breakpoints, looser chgtol and abstol.
+     - The README's run-time table; pending ``whole-core-runtime``.
+   * - R12
+     - bias_start could pass with a dead generator.
+     - High
+     - Ratio against a copy forced on; 0 while the start-up leg conducts.
+     - Fault ``no_startup`` must fail ``bias_start`` (covered).
+   * - R13
+     - The unit was labelled FS/15.
+     - Low
+     - A unit is Vref/15.
+     - The implementation contract and the model (covered by reading).
+   * - Case 1
+     - ovl rose on valid inputs.
+     - Medium
+     - ovl only on a run of more than 8 codes at +-15.
+     - Pending ``engine``.
+   * - Case 2
+     - clk_d did not leave the core.
+     - Medium
+     - clk_d is a top port; the engine moves cal_sel at the clk_d fall.
+     - Top level (covered by reading); pending ``engine``.
+   * - 1.1
+     - The whole core never ran through.
+     - High
+     - par_q from a flop-like latch, no decision in reset, precharged latches, static reset
+       latches in clkgen, edge clusters with breakpoints.
+     - The loop runs (doc/notes/whole-core-solver.md) but still stops at random; pending
+       ``alongcal:spec:mod_dc`` ('tool:'), stand-in row ``mod_dc_short``.
+   * - 1.2
+     - The whole core cost 11 to 39 s a period.
+     - High
+     - 1,104 MOS; chgtol and abstol loosened.
+     - About 6 s a period; pending ``whole-core-runtime``.
+   * - 1.3
+     - Latch kickback collapsed W.
+     - High
+     - A sampling switch between W and the latches; inputs always on vss.
+     - Rows ``bq_quant_ones`` and ``bq_quant_cm`` at both speeds, every corner (covered).
+   * - 1.4
+     - A stopped run printed a passing power.
+     - High
+     - Figures only from a run that reached its end.
+     - ``test_short_run_fails``, ``test_garbled_file_fails``, ``test_missing_file_fails``
+       (covered).
+   * - 1.5
+     - Benches loaded blocks with ideal parts.
+     - Medium
+     - 50 fF wire loads in the levels and the OTA benches.
+     - Partly: the OTA benches still load with ideal capacitors; pending ``layout-int1``.
+   * - 1.6
+     - Settling margin was thin.
+     - High
+     - OTA slew doubled, R retuned.
+     - Row ``int1_settle_hs`` with wire loads (covered).
+   * - 1.7
+     - Noise margin was thin.
+     - High
+     - Wider input pair.
+     - Pending ``ota1-noise``.
+   * - 1.8
+     - The scripts had no tests.
+     - Medium
+     - Tests under ``tests/`` with cases in ``tests/cases/``; the model's tests run ``run``.
+     - ``make test`` (covered).
+   * - 1.9
+     - CI named the lock.
+     - Low
+     - signoff run compares the lock.
+     - ``.ci/run`` (covered).
+   * - 1.10
+     - The review table was elsewhere.
+     - Low
+     - This table.
+     - (covered by reading)
+   * - 1.11
+     - Documents did not name their runs.
+     - Low
+     - Figures name their runs.
+     - README and notes (covered by reading).
+   * - 1.12
+     - No bench showed the CM loops stable.
+     - High
+     - CM loop opened at the ota's node y; the CM loop compensated.
+     - Rows ``pm_cm1`` and ``pm_cm2`` (covered).
 
-Run: the model's ideal loop (``model/alongcal_model.py``), DC inputs ramped in over 2,000
-periods, 16,000 periods read after the ramp. Windows of 8 codes with four or more at
-``|y| = 15``: none at 0.5 and 0.8 FS, 699 at 0.85 FS, 10,553 at 0.92 FS, 13,973 at 0.93 FS.
-The longest unbroken run of ``|y| = 15`` was 1 at 0.8 FS, 2 at 0.85 and 0.9 FS, 4 at 0.92 FS
-and 5 at 0.93 FS. The case holds: with the plan's rule calibration would never finish for
-inputs above about 0.85 FS, and a system that pulses reset on ``ovl`` would keep resetting a
-healthy converter.
+Second review of the plan
+-------------------------
 
-Rule for the engine (not built yet; on the pending list): ``ovl`` rises only on an unbroken
-run of ``|y| = 15`` longer than any seen with stable inputs up to 0.93 FS. The ideal loop
-shows at most 5; the engine takes a run of more than 8, to be confirmed on the full model with
-its non-idealities before the engine is frozen. The locked state of design review R3 (``±15``
-alternating) is an unbroken run and is still caught.
+The second review read the alongcal architecture and the specification; nothing was simulated
+there. Each case was checked here with the shortest run that shows it.
 
-2. The engine's sampling clock did not leave the core
------------------------------------------------------
+**Case 1. The overload flag rises on valid inputs.** The plan's engine raises ``ovl`` when
+``|y| = 15`` on 4 of 8 codes. Run: the model's ideal loop (``model/alongcal_model.py``), DC inputs
+ramped in over 2,000 periods, 16,000 periods read after the ramp. Windows of 8 codes with four or
+more at ``|y| = 15``: none at 0.5 and 0.8 FS, 699 at 0.85 FS, 10,553 at 0.92 FS, 13,973 at
+0.93 FS. The longest unbroken run of ``|y| = 15`` was 5 at 0.93 FS. The engine takes a run of
+more than 8.
 
-The plan has the engine sample ``d`` and ``par_q`` on the rising edge of ``clk_d`` but gave
-the core no such port, and the engine only a ``clk`` port that would naturally be wired to the
-external clock, whose rising edge here starts ph1, one half period before the ph1 fall at
-which ``d`` and ``par_q`` change. An engine clocked by ``clk_d`` would also change ``cal_sel``
-in ph2, which the plan's element rule forbade. The case holds for the plan.
-
-Fixed in the core: ``clk_d`` is a top port of ``alongcal`` (clkgen makes it, ph2 delayed;
-the implementation contract ``doc/design.md``, Clocking); ``cal_sel`` may change in ph2 and
-elemmux holds it from the ph1 fall until the next ph1, so no drive changes mid-phase. Not
-built yet (pending): the engine itself, clocked by ``clk_d``, and a simulation of the engine
-with the core's timing.
+**Case 2. The engine's sampling clock did not leave the core.** ``clk_d`` is a top port of
+``alongcal``. The engine samples ``d`` and ``par_q`` on its rising edge and changes ``cal_sel``
+only on its falling edge, in the gap before ph1, so elemmux holds no copy of j and no drive
+changes mid-phase (the implementation contract, section 4).

@@ -1,84 +1,109 @@
-* quant_dev: the quantizer (ladder, fifteen comparator latches and the par latch), with clkgen and DAC2.
-* Run 1 (hs 1, ideal latch clock and par, clkgen idle): a slow differential ramp of W from -15.3 to +15.3 units,
-* 0.3 unit a period, gives each threshold's trip point (midpoint of the last 0 and the first 1 decision) and
-* checks that the code stays thermometer and monotonic. Run 2 (hs 1) and run 3 (hs 0), clocked by clkgen from
-* reset (rstn low for 1.4 periods): W a square wave between -15.5 and +15.5 units (codes 0 and 15 in turn) gives DAC2's full-scale step
-* settling 100 ns after the decision and at the end of ph2 (half a period less 15 ns after it), par_q against
-* par at each clk_d edge, and the supply currents.
-* References come from ideal sources through 50 ohm and 2 nH; W from ideal sources at common mode 0.6 V.
-* Trip points carry the ramp's step (+-0.15 unit); run with mismatch (--samples), trip_rms_err_mv estimates the
-* latch offset (with the ladder's own mismatch, about 0.25 mV, inside it).
-.param hs=1
-.param T={hs > 0.5 ? 390.625n : 1562.5n}
-.param t0=10n
-.param unit=13.3333m
-.param real=0
-.param nramp=102
+* quant_dev
+*------------------------------------------------------------------------------
+* quant_dev.sp    Quantizer trip points, codes, decision time and DAC2
+*------------------------------------------------------------------------------
+.param hs = 1
+.param T = {hs > 0.5 ? 390.625n : 1562.5n}
+.param t0 = 10n
+.param u = {0.8/60}
+.param nramp = 156
+.param ntot = {nramp + 7}
+.csparam T = {T}
+.csparam t0 = {t0}
+.csparam u = {u}
+.csparam vdd = {vdd}
+.csparam nramp = {nramp}
+.csparam ntot = {ntot}
 .include spice/quantizer.spice
-vddq vddq 0 {vdd}
-vddc vddc 0 {vdd}
-vdda vdda 0 {vdd}
-vrp vrp_s 0 1.0
-rrp vrp_s vrp_l 50
-* 0.2 pF where the bond wire leaves the source (a pad); without it the 50 ohm - 2 nH node has no capacitance and
-* the time step can collapse there when sixteen latches switch at once
-cpp vrp_l 0 0.2p
-lrp vrp_l vrefp 2n
-vrn vrn_s 0 0.2
-rrn vrn_s vrn_l 50
-cpn vrn_l 0 0.2p
-lrn vrn_l vrefn 2n
-* clkgen: clocked only in runs 2 and 3 (real = 1)
-vclk clk_s 0 pulse(0 {vdd*real} {t0} 1n 1n {T/2-1n} {T})
-rclk clk_s clk_l 50
-cpc clk_l 0 0.2p
-lclk clk_l clk 2n
-vrstn rstn 0 pwl(0 0 {t0+1.4*T} 0 {t0+1.4*T+1n} {vdd})
-xc vddc 0 clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d ckq clkgen
-c1 ph1 0 0.5p
-c2 ph1e 0 0.5p
-c3 ph2 0 0.5p
-c4 par 0 0.5p
-c5 parb 0 0.5p
-c6 ph1p0 0 0.5p
-c7 ph1p1 0 0.5p
-c8 ph2p0 0 0.5p
-c9 ph2p1 0 0.5p
-c10 rst 0 0.5p
-c11 clk_d 0 0.5p
-c12 ckq 0 50f
-* run 1: ideal latch clock (ckq's timing: from 14 ns after the ph1 rise to the ph1 fall) and par toggling at each period start
-vcki cki 0 pulse(0 {vdd} {t0+20n} 0.5n 0.5n {T/2-18n} {T})
-vpari pari 0 pulse(0 {vdd} {t0+T+2n} 0.5n 0.5n {T-0.5n} {2*T})
-vsampi sampi 0 pulse(0 {vdd} {t0+T/2+25n} 0.5n 0.5n 10n {T})
-bck ckx 0 v = {real} > 0.5 ? v(ckq) : v(cki)
-bpar parx 0 v = {real} > 0.5 ? v(par) : v(pari)
-bparb parbx 0 v = {real} > 0.5 ? v(parb) : {vdd} - v(pari)
-bsamp samp 0 v = {real} > 0.5 ? v(clk_d) : v(sampi)
-* W in units: the ramp starts at period 3; the square wave flips at mid ph2 of each period
-bw w 0 v = {real} > 0.5 ? 15.5*(1 - 2*(floor((time - {t0} - 0.75*{T})/{T}) - 2*floor((time - {t0} - 0.75*{T})/(2*{T})))) : -15.3 + 30.6*min(max((time - {t0} - 3*{T})/({nramp}*{T}), 0), 1)
-bwp wp 0 v = 0.6 + 0.5*{unit}*v(w)
-bwn wn 0 v = 0.6 - 0.5*{unit}*v(w)
-xq vddq 0 wp wn vrefp vrefn ckx parx parbx vcm vcmi
-+ tm15 tm14 tm13 tm12 tm11 tm10 tm9 tm8 tm7 tm6 tm5 tm4 tm3 tm2 tm1
-+ tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 par_q quantizer
-xd vdda 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
-+ tm15 tm14 tm13 tm12 tm11 tm10 tm9 tm8 tm7 tm6 tm5 tm4 tm3 tm2 tm1 vcm
-+ tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 dacp dacn dac2
-* DAC2 drives C1 and C2Y of the biquad, about 0.5 pF a side
-cdp dacp 0 0.5p
-cdn dacn 0 0.5p
+
+*------------------------------------------------------------------------------
+* supply and references
+*------------------------------------------------------------------------------
+vddq  vddq   0      {vdd}
+vrp   vrp_s  0      1.0
+rrp   vrp_s  vrp_l  50
+cpp   vrp_l  0      0.2p
+lrp   vrp_l  vrefp  2n
+vrn   vrn_s  0      0.2
+rrn   vrn_s  vrn_l  50
+cpn   vrn_l  0      0.2p
+lrn   vrn_l  vrefn  2n
+
+*------------------------------------------------------------------------------
+* ckq and ph2 of the clocking contract, period n from t0 + nT
+*------------------------------------------------------------------------------
+vckq  ckq  0 pulse(0 {vdd} {t0 + T/2 + 0.5n} 1n 1n {T/2 + 3.5n} {T})
+vph2  ph2  0 pulse(0 {vdd} {t0 + T/2 + 13.5n} 1n 1n {T/2 - 13.5n} {T})
+
+*------------------------------------------------------------------------------
+* W, ideal, at common mode 0.6 V
+*------------------------------------------------------------------------------
+* Periods 0 .. nramp-1: a ramp from -15.6 to +15.6 units, 0.2 unit a period.
+* Then +1 mV and -1 mV (decision time of latch 7), exactly 0 (latch 7 with no
+* input at all), and -15.5, +15.5, -15.5, +15.5 units (full-scale DAC2 steps).
+.param tr0 = {t0 + 10n}
+.param tr1 = {t0 + nramp*T + 10n}
+vw  w 0 pwl(0 -15.6 {tr0} -15.6 {tr1} 15.6
++ {tr1 + 1n} {1m/u} {tr1 + T} {1m/u} {tr1 + T + 1n} {-1m/u}
++ {tr1 + 2*T} {-1m/u} {tr1 + 2*T + 1n} 0 {tr1 + 3*T} 0 {tr1 + 3*T + 1n} -15.5
++ {tr1 + 4*T} -15.5 {tr1 + 4*T + 1n} 15.5 {tr1 + 5*T} 15.5 {tr1 + 5*T + 1n} -15.5
++ {tr1 + 6*T} -15.5 {tr1 + 6*T + 1n} 15.5)
+bwp wp 0 v = 0.6 + {u/2}*v(w)
+bwn wn 0 v = 0.6 - {u/2}*v(w)
+
+*------------------------------------------------------------------------------
+* quantizer
+*------------------------------------------------------------------------------
+xq vddq 0 wp wn vrefp vrefn ckq vcm vcmi
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 lo11 lo12 lo13 lo14 dacp dacn quantizer
+
+*------------------------------------------------------------------------------
+* loads
+*------------------------------------------------------------------------------
+* DAC2 sees C1 + C2Y (0.5 pF a side) in ph2 only. Before each ph2 that load is
+* set to the mirror, about vcm, of the level it took in the last ph2, so a code
+* step from -15 to +15 is also a full-scale step on the load.
+.model swl sw vt = {vdd/2} vh = 0.1 ron = 10 roff = 1e12
+ehp  sp  0 dacp 0 1
+ehn  sn  0 dacn 0 1
+shp  sp  hp ph2 0 swl
+shn  sn  hn ph2 0 swl
+chp  hp  0 1p
+chn  hn  0 1p
+bmp  mp  0 v = 2*v(vcm) - v(hp)
+bmn  mn  0 v = 2*v(vcm) - v(hn)
+sdp  dacp lp ph2 0 swl
+sdn  dacn ln ph2 0 swl
+spp  lp   mp 0 ph2 swl
+spn  ln   mn 0 ph2 swl
+clp  lp   0  0.5p
+cln  ln   0  0.5p
+* d to the engine and elemmux, lo to elemmux (one mux node each)
+cd0 d0 0 5f
+cd7 d7 0 5f
+cd14 d14 0 5f
+clo0 lo0 0 30f
+clo7 lo7 0 30f
+clo14 lo14 0 30f
+
+.tran 1n {t0 + ntot*T} 0 {T/40}
 .control
 set num_threads=1
-save v(w) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(par_q) v(parx) v(ckx) v(samp) v(dacp) v(dacn) v(tp15) v(tm15) v(vcm) v(vcmi) i(vddq) i(vddc) i(vdda)
-* ---------------- run 1: ramp, hs 1 ----------------
-let tper = 390.625n
-let ncyc = 102
-let tend = 10n + (3 + ncyc + 1)*tper
-tran 2n $&tend 0 20n
-meas tran vmx max v(ckx)
-let h = vmx/2
+save v(w) v(ckq) v(ph2) v(dacp) v(dacn) v(vcm) v(vcmi) v(xq.tp15) v(xq.tm15)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
++ v(lo7) i(vddq) i(vrp)
+run
+let fail = 1e6
+let tend = t0 + ntot*T
+let done_ok = 1
+if time[length(time)-1] < tend - 1n
+  let done_ok = 0
+  echo "run stopped at $&time[length(time)-1] s"
+end
+let h = vdd/2
+
+* ------------------------------------------------------------------ trip points
 let last0 = vector(15)
 let first1 = vector(15)
 let k = 0
@@ -89,39 +114,43 @@ while k < 15
 end
 let nonmono = 0
 let nontherm = 0
-let parerr = 0
-let n = 3
-while n < 3 + ncyc + 1
-  let tn = 10n + n*tper
-  meas tran tdec when v(ckx)=$&h rise=1 td=$&tn
+let n = 0
+while n < nramp
+  if done_ok = 0
+    break
+  end
+  let tdec = t0 + n*T + T/2 + 1n
+  let tread = tdec + 20n
+  let wd = 1e9
   meas tran wd find v(w) at=$&tdec
-  meas tran tsamp when v(samp)=$&h rise=1 td=$&tdec
-  let prevd = 1
+  if wd > 1e8
+    let done_ok = 0
+  end
+  let prev = 1
   let k = 0
   while k < 15
-    meas tran dk find v(d$&k) at=$&tsamp
+    let dk = 1e9
+    meas tran dk find v(d$&k) at=$&tread
+    if dk > 1e8
+      let done_ok = 0
+    end
+    let bit = 0
     if dk > h
+      let bit = 1
       if first1[k] > 98
         let first1[k] = wd
       end
-      let dbit = 1
     else
       let last0[k] = wd
       if first1[k] < 98
         let nonmono = nonmono + 1
       end
-      let dbit = 0
     end
-    if dbit > prevd
+    if bit > prev
       let nontherm = nontherm + 1
     end
-    let prevd = dbit
+    let prev = bit
     let k = k + 1
-  end
-  meas tran pq find v(par_q) at=$&tsamp
-  meas tran pp find v(parx) at=$&tdec
-  if abs(pq - pp) > h
-    let parerr = parerr + 1
   end
   let n = n + 1
 end
@@ -129,111 +158,123 @@ let worst = 0
 let sumsq = 0
 let k = 0
 while k < 15
-  let thr = 2*k - 14
-  let trip = (last0[k] + first1[k])/2
-  let err = trip - thr
-  if first1[k] > 98
-    let err = 99
+  let err = (last0[k] + first1[k])/2 - (2*k - 14)
+  if first1[k] > 98 or last0[k] < -98 or done_ok = 0
+    let err = fail
   end
-  if last0[k] < -98
-    let err = 99
+  echo "trip_err_units_$&k = $&err"
+  if abs(err) > worst
+    let worst = abs(err)
   end
-  echo "trip_$&k = $&trip"
-  let worst = max(worst, abs(err))
   let sumsq = sumsq + err*err
   let k = k + 1
 end
-let rms_units = sqrt(sumsq/15)
-let rms_mv = rms_units*13.3333
-let worst_mv = worst*13.3333
-echo "trip_worst_err_units = $&worst"
-echo "trip_worst_err_mv = $&worst_mv"
-echo "trip_rms_err_units = $&rms_units"
-echo "trip_rms_err_mv = $&rms_mv"
-echo "code_nonmonotonic_count = $&nonmono"
+let trip_worst_err_units = worst
+let trip_rms_err_mv = 1000*u*sqrt(sumsq/15)
+echo "trip_worst_err_units = $&trip_worst_err_units"
+echo "trip_rms_err_mv = $&trip_rms_err_mv"
+if done_ok = 0
+  let nonmono = fail
+  let nontherm = fail
+end
 echo "code_nonthermometer_count = $&nontherm"
-echo "par_q_mismatch_ramp_count = $&parerr"
-let ta = 10n + 3*tper
-meas tran iq1 avg i(vddq) from=$&ta to=$&tend
-let i_latch = -iq1*1e6/16
-echo "i_latch_ua_ramp_hs1 = $&i_latch"
-meas tran vt15 avg v(tp15) from=$&ta to=$&tend
-meas tran vtm15 avg v(tm15) from=$&ta to=$&tend
-meas tran vcmm avg v(vcm) from=$&ta to=$&tend
-meas tran vcmim avg v(vcmi) from=$&ta to=$&tend
+echo "code_nonmonotonic_count = $&nonmono"
+
+* ----------------------------------------------------- decision time, 1 mV on latch 7
+let tdp = fail
+let tdn = fail
+if done_ok = 1
+  let ta = t0 + nramp*T + T/2
+  let tck1 = 0
+  let td7 = 1
+  meas tran tck1 when v(ckq)=$&h rise=1 from=$&ta
+  meas tran td7 when v(d7)=$&h rise=1 from=$&ta
+  let tdp = (td7 - tck1)*1e9
+  let tb = ta + T
+  let tck2 = 0
+  let tl7 = 1
+  meas tran tck2 when v(ckq)=$&h rise=1 from=$&tb
+  meas tran tl7 when v(lo7)=$&h rise=1 from=$&tb
+  let tdn = (tl7 - tck2)*1e9
+end
+echo "decision_time_1mv_d_ns = $&tdp"
+echo "decision_time_1mv_lo_ns = $&tdn"
+
+* --------------------------------------------------- DAC2 full-scale steps, settling
+let vd = v(dacp) - v(dacn)
+let dac2_settle_ns = 0
+let dac2_settle1_ns = 0
+let dac2_err_mv = 0
+let nbad = 0
+let m = 4
+while m < 7
+  if done_ok = 0
+    let dac2_settle_ns = fail
+    let dac2_settle1_ns = fail
+    let dac2_err_mv = fail
+    break
+  end
+  let tn = t0 + (nramp + m)*T
+  let tp2 = tn + T/2 + 14n
+  let tfin = tn + T - 2n
+  let tpre = tn + T/2
+  let vfin = 1e9
+  let vpre = 1e9
+  meas tran vfin find vd at=$&tfin
+  meas tran vpre find vd at=$&tpre
+  let yid = 15
+  if m = 5
+    let yid = -15
+  end
+  let e = abs(vfin - yid*u)*1000
+  if e > dac2_err_mv
+    let dac2_err_mv = e
+  end
+  if abs(vfin - vpre) < 0.3
+    let nbad = nbad + 1
+  end
+  let ev = abs(vd - vfin)
+  let tol = 0.001*30*u
+  let tlast = 1
+  meas tran tlast when ev=$&tol cross=last from=$&tp2 to=$&tfin
+  let ts = (tlast - tp2)*1e9
+  if ts > dac2_settle_ns
+    let dac2_settle_ns = ts
+  end
+  let tol = 0.01*30*u
+  let tlast = 1
+  meas tran tlast when ev=$&tol cross=last from=$&tp2 to=$&tfin
+  let ts = (tlast - tp2)*1e9
+  if ts > dac2_settle1_ns
+    let dac2_settle1_ns = ts
+  end
+  let m = m + 1
+end
+if nbad > 0
+  let dac2_settle_ns = fail
+  let dac2_settle1_ns = fail
+end
+echo "dac2_settle_1pct_ns = $&dac2_settle1_ns"
+echo "dac2_settle_0p1pct_ns = $&dac2_settle_ns"
+echo "dac2_level_err_mv = $&dac2_err_mv"
+
+* ------------------------------------------------------------ ladder and supply
+let ta = t0 + T
+let tb = t0 + nramp*T
+meas tran vt15 avg v(xq.tp15) from=$&ta to=$&tb
+meas tran vtm15 avg v(xq.tm15) from=$&ta to=$&tb
+meas tran vcmv avg v(vcm) from=$&ta to=$&tb
+meas tran vcmiv avg v(vcmi) from=$&ta to=$&tb
+meas tran iq avg i(vddq) from=$&ta to=$&tb
+meas tran ir avg i(vrp) from=$&ta to=$&tb
+let i_quant_ua = -1e6*iq
+let i_ladder_ua = -1e6*ir
 echo "tap_p15_v = $&vt15"
 echo "tap_m15_v = $&vtm15"
-echo "vcm_v = $&vcmm"
-echo "vcmi_v = $&vcmim"
-* ---------------- runs 2 and 3: clkgen, square wave, DAC2 settling and currents ----------------
-setplot const
-let rr = 0
-while rr < 2
-  alterparam real=1
-  if rr = 0
-    alterparam hs=1
-    let tper = 390.625n
-  else
-    alterparam hs=0
-    let tper = 1562.5n
-  end
-  let rate = 1 - rr
-  reset
-  let tend = 10n + (5 - rr)*tper
-  tran 1n $&tend 0 10n
-  meas tran vmx max v(ckx)
-  let h = vmx/2
-  let vdiff = v(dacp) - v(dacn)
-  let fails = 0
-  let worst_settle = 0
-  let worst_settle2 = 0
-  let worst_static = 0
-  let parerr = 0
-  let n = 3
-  while n < 5 - rr
-    let tn = 10n + n*tper
-    meas tran tdec when v(ckx)=$&h rise=1 td=$&tn
-    let t100 = tdec + 100n
-    let tend2 = tdec + tper/2 - 15n
-    let tfin = tn + tper - 2n
-    let tprev = tn - 2n
-    meas tran v100 find vdiff at=$&t100
-    meas tran vend2 find vdiff at=$&tend2
-    meas tran vfin find vdiff at=$&tfin
-    meas tran vpre find vdiff at=$&tprev
-    let step = vfin - vpre
-    let serr = abs(v100 - vfin)/abs(step)*100
-    let worst_settle = max(worst_settle, serr)
-    let serr2 = abs(vend2 - vfin)/abs(step)*100
-    let worst_settle2 = max(worst_settle2, serr2)
-    let sterr = (abs(vfin) - 15*13.3333m)*1000
-    let worst_static = max(worst_static, abs(sterr))
-    if abs(step) < 0.3
-      let fails = fails + 1
-    end
-    meas tran tsamp when v(samp)=$&h rise=1 td=$&tdec
-    meas tran pq find v(par_q) at=$&tsamp
-    meas tran pp find v(parx) at=$&tdec
-    if abs(pq - pp) > h
-      let parerr = parerr + 1
-    end
-    let n = n + 1
-  end
-  echo "dac2_settle_100ns_err_pct_hs$&rate = $&worst_settle"
-  echo "dac2_settle_ph2end_err_pct_hs$&rate = $&worst_settle2"
-  echo "dac2_fullscale_err_mv_hs$&rate = $&worst_static"
-  echo "par_q_mismatch_count_hs$&rate = $&parerr"
-  let ta = 10n + 3*tper
-  meas tran iq avg i(vddq) from=$&ta to=$&tend
-  meas tran ia avg i(vdda) from=$&ta to=$&tend
-  let i_latch = -iq*1e6/16
-  let i_dac = -ia*1e6
-  echo "i_latch_ua_toggle_hs$&rate = $&i_latch"
-  echo "i_dac2_ua_toggle_hs$&rate = $&i_dac"
-  echo "dac2_step_fails_hs$&rate = $&fails"
-  setplot const
-  let rr = rr + 1
-end
-rusage all
+echo "vcm_v = $&vcmv"
+echo "vcmi_v = $&vcmiv"
+echo "i_quant_ua = $&i_quant_ua"
+echo "i_ladder_ua = $&i_ladder_ua"
+rusage totiter traniter tranpoints trantime
 .endc
 .end

@@ -46,20 +46,20 @@ lck  ck_r  clk    2n
 vrst rstn  0      pwl(0 0 {trel} 0 {trel + 1n} {vdd})
 
 *------------------------------------------------------------------------------
-* breakpoints around clkgen's delayed edges
+* breakpoints through both edge clusters
 *------------------------------------------------------------------------------
-* This source drives nothing. Its corners bracket the two edges that come late
-* after a clk edge, the ph1 rise and the ph2 rise, so no long step runs into
-* them: after a breakpoint ngspice takes at most a tenth of the way to the next.
-* Breakpoints cost points, so the clk edges themselves carry none beyond the
-* clock source's own. Times after each clk edge are clk_dev's, by supply (ss
-* corners at 1.08 V, ff at 1.32 V).
-.param ba1 = {vdd < 1.1 ? 6.2n  : (vdd > 1.3 ? 3.4n  : 4.4n)}
-.param ba2 = {vdd < 1.1 ? 8.5n  : (vdd > 1.3 ? 5.2n  : 6.3n)}
-.param bb1 = {vdd < 1.1 ? 20.3n : (vdd > 1.3 ? 12.0n : 15.3n)}
-.param bb2 = {vdd < 1.1 ? 22.5n : (vdd > 1.3 ? 14.0n : 17.3n)}
-vbp bp 0 pulse(0 1 {T + ba1} {ba2 - ba1} {bb2 - bb1} {T/2 + bb1 - ba2} {T})
-rbp bp 0 1meg
+* These sources drive nothing. Their corners form a ladder through each cluster,
+* and after a breakpoint ngspice takes at most a tenth of the way to the next,
+* so no step spans a latch decision or a phase edge. The times after each clk
+* edge scale with clk_dev's cluster spread: by 1.35 at the ss corners (1.08 V)
+* and 0.8 at ff (1.32 V).
+.param bs = {vdd < 1.1 ? 1.35 : (vdd > 1.3 ? 0.8 : 1)}
+vbpa bpa 0 pulse(0 1 {T + bs*2.5n} {bs*2n} {bs*2n} {bs*2n} {T})
+rbpa bpa 0 1meg
+vbpb bpb 0 pulse(0 1 {T + T/2 + bs*1.5n} {bs*1n} {bs*2n} {bs*1.5n} {T})
+rbpb bpb 0 1meg
+vbpc bpc 0 pulse(0 1 {T + T/2 + bs*9n} {bs*4n} {bs*2n} {bs*2.5n} {T})
+rbpc bpc 0 1meg
 
 *------------------------------------------------------------------------------
 * the core
