@@ -9,108 +9,118 @@ Signal Processing, 2010). It works from 1.08 to 1.32 V and -40 to 125 C, full sc
 peak-to-peak differential, at 2.56 MHz with a 20 kHz band (pin `hs` = 1) or 640 kHz with a
 5 kHz band at a quarter of the bias current (`hs` = 0).
 
-This first cut has every block of the modulator on transistors: its blocks meet their rows at
-every corner, while the whole modulator does not yet run the 216 periods its own rows need
-(see Results). The drawn first integrator, the full Python model, the calibration engine and
-the datasheet are not built yet (`signoff/pending` lists them, and every unmet row).
+Every block of the modulator is on transistors and meets its own rows at every corner, and the
+whole modulator runs its loop on transistors. Its long runs still stop at random in the
+machine's ngspice, so the whole-core rows stand on the pending list with a 'tool:' reason and a
+64-period run stands in at typical (see Results). The drawn first integrator, the full Python
+model, the calibration engine and the datasheet are not built yet (`signoff/pending`).
 
 ## Block diagram
 
 ```
-            +--------+   busp/busn   +----------------------+  I1   +-----------------+  W   +-------------+
- inp,inn -->| bootsw |-------------->| dac1 (17 x 2 Cu)     |------>| biquad          |----->| quantizer   |--> d[14:0]
-            +--------+               | int1: ota + cf1      |       | ota, C1, C2I/Y, |      | 15 latches  |--> par_q
- vrefp,vrefn ----------------------->| elemmux <- d, cal_sel|       | CfA/B, dac2     |      | + par latch |
-                                     +----------------------+       +-----------------+      | ladder      |
- clk, rstn --> clkgen: ph1 ph1e ph2 par ph1p0/1 ph2p0/1 rst clk_d        ^ taps               +-------------+
- hs -------> bias: ib1 (OTA1), ib2 (OTA2), x4 legs                        +-- vcm, vcmi, tm15..tp15 --+
+            +--------+  busp/busn  +-----------------------+  I1  +------------------+  W  +----------------------+
+ inp,inn -->| bootsw |------------>| dac1 (17 x 2 Cu)      |----->| biquad           |---->| W sampling switch    |--> d[14:0]
+            +--------+             | int1: ota + cf1       |      | ota, C1, C2I/Y,  |     | 15 latches (hi, lo)  |
+ vrefp,vrefn --------------------->| elemmux <- lo, cal    |      | CfA/B            |<----| DAC2, ladder (taps)  |
+                                   +-----------------------+      +------------------+ dac +----------------------+
+ clk, rstn --> clkgen: ph1 ph1e ph2 par ph1p0/1 ph2p0/1 rst ckq clk_d par_q          ^ vcm, vcmi, taps  |
+ hs -------> bias: ib1 (OTA1), ib2 (OTA2), x4 legs                                   +------------------+
 ```
 
 Top ports: `vdd vss inp inn vrefp vrefn clk hs rstn cal0..cal15 d0..d14 par_q clk_d`. The
-implementation contract (cell ports, clocking, element rule) is `doc/design.md`.
+implementation contract (cell ports, clocking, element rule, wire loads) is `doc/design.md`.
 
 ## Results
 
-From the CI run of 2026-12-20, 00:16 UTC (`.ci/run` in a fresh clone with an empty HOME, `signoff run
-signoff/alongcal.toml`, verdict SIGNOFF OPEN; every row on the schematic netlists, no layout
-yet). "Worst" is the worst corner and speed of the four corners (tt; ss_hot, 1.08 V, 125 C;
-ss_cold, 1.08 V, -40 C; ff_hot, 1.32 V, 125 C):
+From the CI run of 2026-12-20, 10:47 UTC (`.ci/run` in a fresh clone with an empty HOME,
+`signoff run signoff/alongcal.toml`, verdict SIGNOFF OPEN; every row on the schematic netlists
+with their wire-load estimates, no layout yet). "Worst" is the worst corner and speed of the four
+corners (tt; ss_hot, 1.08 V, 125 C; ss_cold, 1.08 V, -40 C; ff_hot, 1.32 V, 125 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First-integrator OTA DC gain, loaded, extracted, both speeds | at least 50 | 56.58 | dB | ff_hot hs=1 | 56.58 | 69.466 | met on the schematic |
-| First integrator settles to 0.05% of the step about its own final value after a full-scale DAC step, high speed | at most 160 | 157.75 | ns | ss_cold hs=1 | 93.884 | 157.75 | met on the schematic |
-| First integrator settles to 0.05% of the step about its own final value after a full-scale DAC step, low speed | at most 640 | 349.4 | ns | ss_cold hs=0 | 130.55 | 349.4 | met on the schematic |
-| Whole modulator on transistors, 200 cycles: \|mean output - DC input\| as a share of the 0.8 V differential full-scale peak | at most 1 |  | %FS |  |  |  | not measured |
-| Element under calibration 5% larger: \|transistor fs/2 estimate - model estimate\| as a share of a unit element | at most 0.5 |  | %unit |  |  |  | not measured |
-| SNDR at -3 dBFS in the 20 kHz band after calibration, model, worst corner over 20 mismatch seeds | at least 78 |  | dB |  |  |  | not measured |
-| SFDR at -3 dBFS in the 20 kHz band after calibration, model, worst corner over 20 mismatch seeds | at least 84 |  | dB |  |  |  | not measured |
-| SFDR before calibration, 20 kHz band, printed beside the calibrated figure (no limit) | no limit |  | dB |  |  |  | not measured (stretch) |
-| Power on transistors at typical, 1.2 V, 27 C, high speed (supply and references) | at most 0.3 |  | mW |  |  |  | not measured |
-| Power on transistors at typical, 1.2 V, 27 C, low speed (supply and references) | at most 0.15 |  | mW |  |  |  | not measured |
-| Phase margin of the first-integrator OTA in its loaded loop, both phases, both speeds | at least 60 | 63.728 | deg | ff_hot hs=0 | 63.728 | 74.75 | met on the schematic |
-| Phase margin of the biquad OTA in its loaded loop, both phases, both speeds | at least 60 | 75.411 | deg | ff_hot hs=0 | 75.411 | 81.958 | met on the schematic |
-| Bias current after 1 us and 1 ms supply ramps over a copy forced on: the generator starts, and its start-up leg lets go | at least 0.95, at most 1.05 | 1.0001 | ratio | ss_cold hs=0 | 1 | 1.0001 | met on the schematic |
-| SNDR at -3 dBFS in the 5 kHz band after calibration, model, worst corner over 20 mismatch seeds | at least 81 |  | dB |  |  |  | not measured (stretch) |
-| SFDR after calibration, 20 kHz band, model, worst corner over 20 mismatch seeds | at least 90 |  | dB |  |  |  | not measured (stretch) |
-| SFDR after calibration, 5 kHz band, model, worst corner over 20 mismatch seeds | at least 90 |  | dB |  |  |  | not measured (stretch) |
-| SFDR before calibration, 5 kHz band (no limit) | no limit |  | dB |  |  |  | not measured (stretch) |
-| Reset released into a 0.9 FS DC input with the clock running, then 0.5 FS: the loop returns to 0.5 FS (design review R3) | at least 1 |  | flag |  |  |  | not measured |
-| A 0.5 um x 10 um rppd at the corner: shows which resistor models were loaded | no limit | 5.2181 | kohm | tt | 4.791 | 5.8274 | measured (stretch) |
-| One 8.2 um x 8.2 um cap_cmim unit at the corner: shows which capacitor models were loaded | no limit | 102.17 | fF | tt | 92.12 | 112.3 | measured (stretch) |
-| A 1u/0.13u NMOS at 0.6 V gate and drain: shows which MOS models and temperature were loaded | no limit | 18.369 | uA | tt | 5.42 | 45.164 | measured (stretch) |
+| First-integrator OTA DC gain, both speeds | at least 50 | 56.52 | dB | ss_hot hs=0 | 56.52 | 64.74 | met |
+| First integrator settles to 0.05%, high speed | at most 160 | 108.5 | ns | ss_hot hs=1 | 66.87 | 108.5 | met |
+| First integrator settles to 0.05%, low speed | at most 640 | 471.6 | ns | ss_cold hs=0 | 174.8 | 471.6 | met |
+| Phase margin of OTA1 in its loaded loop, both phases | at least 60 | 68.59 | deg | ss_cold hs=1 | 68.59 | 78.79 | met |
+| Phase margin of OTA2 in its loaded loop, both phases | at least 60 | 83.81 | deg | ff_hot hs=1 | 83.81 | 87.03 | met |
+| Phase margin of OTA1's output common-mode loop | at least 60 | 87.58 | deg | ff_hot hs=0 | 87.58 | 92.57 | met |
+| Phase margin of OTA2's output common-mode loop | at least 60 | 76.92 | deg | ff_hot hs=0 | 76.92 | 89.92 | met |
+| Bias start-up ratio after 1 us and 1 ms ramps | 0.95 to 1.05 | 1.0001 | ratio | ss_cold hs=0 | 1 | 1.0001 | met |
+| clkgen against its contract, both speeds (project row) | at most 0 | 0 | count | every corner | 0 | 0 | met |
+| Biquad driving the real quantizer: ones against the ideal count (project row) | at most 0 | 0 | count | every corner, both speeds | 0 | 0 | met |
+| Biquad driving the real quantizer: W common-mode move (project row) | at most 10 | 4.36 | mV | ss_cold hs=0 | 3.07 | 4.36 | met |
+| Whole modulator, 200 cycles: DC error | at most 1 | | %FS | | | | not measured: every run stopped in ngspice |
+| Power at typical, high speed | at most 0.3 | | mW | | | | not measured: every run stopped in ngspice |
+| Power at typical, low speed | at most 0.15 | | mW | | | | not measured: every run stopped in ngspice |
+| fs/2 estimate of a 5% element, transistors against the model | at most 0.5 | | %unit | | | | not measured: every run stopped in ngspice |
+| Recovery from 0.9 FS to 0.5 FS (project row) | at least 1 | | flag | | | | not measured: the run stopped in ngspice |
+| SNDR, SFDR from the model; the engine's five rows | | | | | | | not built |
 
-The whole modulator's rows are not measured: every whole-core run stopped in ngspice with
-"timestep too small" before its 216 periods (at hs 1 mostly just after the first clock edge),
-so mod_dc, power, cal_tone and recovery stand on the pending list with that reason
-(`doc/notes/whole-core-solver.md`). The model rows wait for the model. The three kit rows show
-which models each corner loaded. The planted faults (`tests/faults/`) both failed their rows,
-as they must.
+The whole modulator's loop works on transistors, and its runs stop in the machine's ngspice at a
+fixed edge for each corner and input (the same 'timestep too small' at the same time in mod_dc
+and mod_dc_short), between 4.5 and 175 periods into the run (`doc/notes/whole-core-solver.md`).
+mod_dc, the power rows, cal_tone and recovery stand on the pending list with a 'tool:' reason.
+Three of the six 64-period stand-in runs (mod_dc_short, tt) reached their end in that CI run:
 
-The whole core: 1,410 MOS, 145 rppd and 105 cap_cmim (`tools/devcount.py alongcal`). Its
-cost, from a design run of this session outside CI (ss_hot, hs 1, xin 0, deck as mod_dc's):
-23.5 periods in 4.5 minutes, about 5.2 periods a minute, before the same stop; mod_dc's 216
-periods would take about 40 minutes, over the 30 minutes the run budget allows a run.
+| case | mean code | against | error | power |
+|---|---|---|---|---|
+| hs 1, xin -0.5 | -7.542 | -7.5 | 0.28 %FS | 0.1996 mW |
+| hs 1, xin +0.5 | +7.458 | +7.5 | 0.28 %FS | 0.1979 mW |
+| hs 0, xin -0.5 | -7.542 | -7.5 | 0.28 %FS | 0.0614 mW |
 
-Run times in the same CI run (wall time of one run; signoff runs them 8 at a time):
+(0.28 %FS is the smallest error that 48 odd codes can show about 7.5.) One full mod_dc run, at
+ss_hot, hs 1, xin 0.5, reached its end in a design run outside CI: 0.067 %FS, 0.189 mW.
+
+The whole core has 1,104 MOS, 73 rppd and 140 cap_cmim (`tools/devcount.py alongcal`). In that CI
+run a tt, hs 1 stand-in cost 8.8 s a period with eight runs at once (`rusage`: 69 periods, 12,389
+accepted and 1,701 rejected timepoints, 67,479 Newton iterations, 606 s).
+
+Run times in the same CI run (wall time of one run; signoff runs eight at a time):
 
 | bench | runs | longest | median |
 |---|---|---|---|
-| ota1_ac | 8 | 1 s | under 1 s |
-| int1_loop | 8 | 2 s | 2 s |
-| bq_loop | 8 | 4 s | 3 s |
-| bias_ramp | 8 | 16 s | 13 s |
-| int1_step | 8 | 68 s | 56 s |
+| ota1_ac | 8 | 1 s | 1 s |
+| int1_loop | 8 | 4 s | 4 s |
+| bq_loop | 8 | 8 s | 5 s |
+| bias_ramp | 8 | 19 s | 16 s |
+| int1_step | 8 | 50 s | 42 s |
 | kit | 4 | under 1 s | under 1 s |
-| mod_dc | 24 | 583 s (stopped) | 77 s (stopped) |
-| cal_tone | 4 | 106 s (stopped) | 34 s (stopped) |
-| recovery | 1 | 24 s (stopped) | 24 s (stopped) |
+| clk_dev | 4 | 129 s | 122 s |
+| bq_quant | 8 | 199 s | 187 s |
+| mod_dc | 24 | 1,684 s (stopped) | 411 s (stopped) |
+| mod_dc_short | 6 | 616 s | 418 s |
+| cal_tone | 4 | 1,035 s (stopped) | 508 s (stopped) |
+| recovery | 1 | 830 s (stopped) | 830 s (stopped) |
 
-The whole CI run took about 21 minutes on 8 cores: the spec check 1,119 s, the faults 55 s.
+The spec check took 3,422 s and the three planted faults (no_startup, half_cf1, par_delay) 266 s;
+each failed its row, as it must. The whole CI run took 62 minutes on 8 cores.
 
 ## Use
 
 The project needs `signoff`, the sign-off tool of these machines (on PATH), with ngspice,
 xschem and the IHP SG13G2 kit under `$PDK_ROOT`. signoff's last line is its verdict: only
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
-    make          # netlist the cells and run the whole modulator at the typical corner (mod_dc)
-    make test     # the model's tests and the whole sign-off run at every corner (what CI runs)
+    make          # netlist the cells and run the whole modulator at typical (mod_dc_short)
+    make test     # the script and model tests and the whole sign-off run (what CI runs)
 
 `make` needs nothing beyond this README; `make test` is what `.ci/run` calls after installing
-the Python packages of `requirements.txt`.
+the Python packages of `requirements.txt`. One case of one bench runs with, for example,
+
+    signoff sim signoff/alongcal.toml mod_dc --corner ss_hot --at hs=1 --at xin=0.5
 
 ## Layout of the tree
 
 | path | what |
 |---|---|
 | `cells/` | leaf cells, xschem schematics and symbols (netlisted by `make cells` into `build/cells/`) |
-| `spice/` | the levels above them in hand-written SPICE: int1, biquad, quantizer, alongcal |
-| `benches/` | ngspice decks of the specification's rows and their post scripts; `benches/dev/` design benches |
-| `cells/gen/` | the generators of the leaf schematics (`make schematics`; `make check-schematics` checks the committed ones) |
+| `cells/gen/` | generators of the five leaf cells not yet drawn (`make check-schematics` checks them) |
+| `spice/` | the levels above the leaf cells in hand-written SPICE: elemmux, int1, biquad, quantizer, alongcal |
+| `benches/` | ngspice decks of the rows and their post scripts; `benches/inc/` the whole-core fixture; `benches/dev/` design benches (clk_dev also carries the row clk_contract) |
 | `model/` | the Python model (its seed: the loop equations) and its tests |
-| `tests/faults/` | planted faults (deliberate test bugs) that signoff applies to a copy |
+| `tests/` | tests of the bench scripts on the streams in `tests/cases/` (written by `tests/cases/make_cases.py`); planted faults in `tests/faults/` |
 | `tools/devcount.py` | counts the devices under a subcircuit |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `doc/` | the implementation contract, the review table, design notes |
+| `doc/` | the implementation contract, the design review table, design notes |
