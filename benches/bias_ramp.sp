@@ -1,3 +1,7 @@
+* bias_ramp
+*------------------------------------------------------------------------------
+* bias_ramp.sp    Bias generator start-up on supply ramps
+*------------------------------------------------------------------------------
 * bias_ramp: the bias generator starts on a 1 us and on a 1 ms supply ramp (alongcal
 * specification, "How each bench measures its figure"; design review R12).
 * Three copies: xa on a 1 us ramp, xb on a 1 ms ramp, xc on the supply from t = 0 and held on

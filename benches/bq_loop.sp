@@ -1,3 +1,7 @@
+* bq_loop
+*------------------------------------------------------------------------------
+* bq_loop.sp    Loop gain of OTA2 in its biquad networks
+*------------------------------------------------------------------------------
 * bq_loop: loop gain of OTA2 in the biquad's networks, ph1 and ph2, hs from the row, and OTA2's
 * DC gain (alongcal architecture, section 4; design review R6, R7). OTA2 is the ota cell on ib2
 * from the bias generator. ph2: Cf = 250 fF per side from each output to the opposite summing

@@ -1,3 +1,7 @@
+* int1_loop
+*------------------------------------------------------------------------------
+* int1_loop.sp    Loop gain of OTA1 in its networks
+*------------------------------------------------------------------------------
 * int1_loop: loop gain of OTA1 in its loaded network, ph1 and ph2, hs from the row
 * (alongcal architecture, section 4; design review R7). The loop is broken at the OTA outputs
 * by double injection (a series voltage source, then a shunt current source, each its own AC run);

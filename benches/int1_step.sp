@@ -1,3 +1,7 @@
+* int1_step
+*------------------------------------------------------------------------------
+* int1_step.sp    First-integrator settling after a DAC step
+*------------------------------------------------------------------------------
 * int1_step: settling of the first integrator after a full-scale DAC step (the specification,
 * "How each bench measures its figure", int1_step; design review R8). The first integrator with
 * its own cells (spice/int1.spice: bootsw, dac1, cf1, elemmux, ota) and the bias cell for ib1.

@@ -1,3 +1,7 @@
+* kit
+*------------------------------------------------------------------------------
+* kit.sp    Which kit models each corner loaded
+*------------------------------------------------------------------------------
 * kit: which models this corner loaded. One rppd, one cap_cmim unit and one NMOS, measured
 * alone, so the run shows the corner's MOS, resistor and capacitor models by their effect.
 * (the supply {vdd} and the temperature come from the corner; {hs} is not used.)

@@ -1,3 +1,7 @@
+* ota1_ac
+*------------------------------------------------------------------------------
+* ota1_ac.sp    OTA1 DC gain and noise at its ph2 load
+*------------------------------------------------------------------------------
 * ota1_ac: DC gain of OTA1's differential path at its operating point, with its ph2 load
 * (alongcal specification, "How each bench measures its figure"; architecture, section 4).
 * OTA1 takes ib1 from the bias generator (ib2 sinks into a diode like OTA2's). ph2 load: Cf1 =

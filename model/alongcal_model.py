@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# alongcal_model.py    Loop equations of the modulator
+# -----------------------------------------------------------------------------
 """alongcal behavioural model: the loop equations of the alongcal architecture, section 1.
 
     I1(n+1) = I1(n) + 2.5 (x(n) g(n) - y_dac(n))      first integrator, delaying

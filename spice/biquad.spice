@@ -1,3 +1,6 @@
+*------------------------------------------------------------------------------
+* biquad.spice    Pseudo-two-path biquad with OTA2
+*------------------------------------------------------------------------------
 * alongcal biquad: the pseudo-two-path second stage, W(n+1) = W(n-1) + 1.4 U(n) - 0.6 U(n-1),
 * U(n) = I1(n) - y(n) (the alongcal architecture, sections 1 and 3). One OTA, no extra amplifier.
 *

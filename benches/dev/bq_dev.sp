@@ -1,3 +1,7 @@
+* bq_dev
+*------------------------------------------------------------------------------
+* bq_dev.sp    Biquad alone: the slope of W
+*------------------------------------------------------------------------------
 * bq_dev: the biquad alone, design bench. Ideal clock phases (the implementation contract's
 * clocking), ideal vcm, vcmi and taps, the bias cell for OTA2's current. I1 held at +2 units and
 * the code at y = +1, so U = +1 every period and each path of W(n+1) = W(n-1) + 1.4 U(n) -

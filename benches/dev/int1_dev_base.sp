@@ -1,3 +1,7 @@
+* int1_dev_base
+*------------------------------------------------------------------------------
+* int1_dev_base.sp    First-integrator design bench, base deck
+*------------------------------------------------------------------------------
 * int1_dev: design bench for the first integrator's own cells (bootsw, dac1, cf1, elemmux).
 * Free form; no row reads it. Pick the case with the parameters below:
 *  mode 0  the int1_step protocol (two reset periods, a preset period to -0.25 V, a full-scale
