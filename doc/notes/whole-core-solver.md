@@ -33,10 +33,12 @@ design runs (mod_dc's deck, run outside CI, up to six at once) are the three rec
 | 2 | the same with chgtol 1e-13, abstol 1e-10 | tt hs 1 xin 0.5 | 46.5 periods, at the latch decision |
 | 3 | chgtol 1e-13, abstol 1e-10, breakpoint ladder through both clusters | tt hs 1 xin 0.5 | 166 periods, 0.65 ns into the clk rise |
 | 3 | the same | tt hs 0 xin 0.5 | 175.5 periods |
-| 3 | the same | ss_hot hs 1 xin 0.5 | see the README's table |
+| 3 | the same | ss_hot hs 1 xin 0.5 | reached its end: 0.067 %FS, 0.189 mW |
 
-The stops fall on different edges each time and move with the step history, and a retry from
-the NaN iterate never recovers. A looser trtol (10 to 40) cost half the iterations but left the
+The stops fall on different edges and move with the step history, and a retry from the NaN
+iterate never recovers. In the CI run of 2026-12-20 all 24 mod_dc runs stopped, between 4.5 and
+175 periods, and each stand-in run that stopped did so at the same time as the mod_dc run of its
+case: for a given deck the stop is fixed, not random. A looser trtol (10 to 40) cost half the iterations but left the
 latches undecided in two of four runs, so it is not used. The rows that need the full runs stand
 on the pending list with a reason that starts with 'tool:', and mod_dc_short (64 periods at
 typical) stands in for them.
