@@ -33,7 +33,7 @@ are drawn.
 | elemctl | see `spice/elemmux.spice` | g1, g2, g2b, h1b, rstb, the chop line and the reference drive |
 | latch | vdd vss inp inn refp refn ck hi lo hib lob | double-pair comparator, inputs always on vss; decides (inp - inn) > (refp - refn) at the ck rise and holds until ck falls; `hi`, `lo` both 0 while ck is low |
 | dac2 | vdd vss tap out hi lo hib lob | one DAC2 level: tap to out while hi and lo are both 1 |
-| ladder | vrefp vrefn vss vcm vcmi tm15..tm1 tp1..tp15 | 33 rppd, 9.5 uA from the references: tap K at vcm +/- K x 6.67 mV, vcmi; vrefp, vrefn, vcm and vcmi decoupled by 5.8 pF each |
+| ladder | vrefp vrefn vss vcm vcmi tm15..tm1 tp1..tp15 | 33 rppd in the string (9.5 uA from the references) and 100 kohm filters on the fourteen comparator taps: tap K at vcm +/- K x 6.67 mV, vcmi; vrefp, vrefn, vcm and vcmi decoupled by 5.8 pF each |
 | clkgen | vdd vss clk rstn ph1 ph1e ph2 par parb ph1p0 ph1p1 ph2p0 ph2p1 rst clk_d ckq par_q | section 4 |
 | passgate | vdd vss a b en enb | NMOS and PMOS switch with an inverted enable from outside |
 | inv | vdd vss a y | inverter for the biquad's shared inverted phases |
@@ -125,7 +125,7 @@ Plain ngspice decks in `benches/`, each run by `signoff sim signoff/alongcal.tom
 --corner CORNER`; one case of a row with `--at hs=1 --at xin=0.5`. Each deck takes `{vdd}` and
 the row's parameters; `set num_threads=1`. The configuration sets `method=gear reltol=1e-4
 rshunt=1e12`. References and clock come from ideal sources behind 50 ohm and 2 nH, clock edges
-1 ns, and the core starts from reset (rstn low for three periods with the clock running). A
+1 ns, and the core starts from reset (rstn low through the first three clock periods, with the clock running). A
 bench prints `name = number`, and prints a failing figure when its run did not reach its end or
 the circuit did not do what the figure assumes.
 
