@@ -43,6 +43,16 @@ latches undecided in two of four runs, so it is not used. The rows that need the
 on the pending list with a reason that starts with 'tool:', and mod_dc_short (64 periods at
 typical) stands in for them.
 
+**Lead.** The stops of the CI run sit in the first 5 ns after a clk fall: tt hs 1 xin 0 at 0.8 ns
+(the ckq rise, the latches deciding), ff_hot hs 1 xin -0.5 at 2.4 ns and tt hs 0 xin 0 at 3.1 ns
+(the ph1 fall), ss_hot hs 1 xin -0.5 at 2.6 ns. In a rerun of the tt hs 0 xin 0 deck with every
+node saved, the last accepted step (0.26 ns) spanned the whole ph1 fall: ph1p0 from 1.21 to
+0.17 V and elemmux's inverted ph1 from 0 to 1.08 V in one step, and the next step never
+converged. At that edge the bootstrapped switches let go of their boosted gates (about 1.88 V,
+PMOS wells on the floating boost node), elemmux's drives move and the latch outputs settle.
+Breakpoints on each of these edges at every corner, and the bootstrapped switch's turn-off, are
+the next things to try.
+
 **Cost.** About 6 s a period at tt and at ss_hot, hs 1 (about 180 accepted and 25 rejected
 points and 950 Newton iterations a period, 5 to 7 ms an iteration with several runs at once),
 against the review's 3 s.
