@@ -21,5 +21,5 @@ mismatch, divided by the input's gm, dominated instead.
 cross NMOS precharge zx and zy to vdd - Vt, and each carries a 100 fF cmim. At the ck rise zx and
 zy share their charge into x and y, which jump to about 0.45 V: the inputs start in saturation
 and discharge them, as in a StrongARM whose tail never switches. The cross PMOS stay off until
-the outputs have dropped. Offset 4.0 mV rms at tt and 4.2 mV at ss_cold (72 and 36 latches), of
-which 2.8 mV is the 8 um2 input devices.
+the outputs have dropped. The latch alone has an offset of 4.0 mV rms at tt (24 latches, ideal
+inputs), of which 2.8 mV is the 8 um2 input devices.

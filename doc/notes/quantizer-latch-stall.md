@@ -13,3 +13,23 @@ failure to other draws and nodes; ngspice's cshunt option (1e-16 F) did not help
 **Fix.** A stronger tail, 0.6 um x 1 um: the latch leaves balance several times faster. The four
 draws that had stalled ran through, and so did every later mismatch run. The whole modulator
 meets near-balance decisions often, so any stall there should be reported against this note.
+
+## Third cut
+
+**What failed.** One mismatch draw of the third-cut quantizer (quant_dev, tt, seed 3, ladder
+with its comparator resistors shorted for a test) stopped with "Timestep too small" at the ckq
+rise of a period far from any threshold (W = -11.3 units), and again, with 10 fF added on each
+latch output, at another ckq rise. The node named was vrp_l; the last accepted point was 0.3 ns
+into the ckq edge, before any latch had started. The same draw with the comparator resistors in
+place, and every nominal run at the four corners, ran through.
+
+**Cause.** At the ck rise all fifteen latches connect zx, zy to x, y at once (30 charge shares
+within about 0.1 ns, 0.35 ns after the ckq edge) while the sampling switch opens; the Newton
+iteration that spans this event ran away, as in the whole-core runs (whole-core ngspice note).
+A slower ck (a 1u/2u last inverter, edge about 1 ns) let the same draw run through, but it spread
+the latch offsets to 19 to 21 mV rms: the switches then turn on while x is still low, and their
+mismatch decides. Offset falls with a faster edge (3.1 mV rms at 0.1 ns, 4.0 mV at 0.5 ns,
+6.2 mV at 1 ns on the latch alone).
+
+**Fix.** None yet: the latch clock stays fast (0.36 ns, 10 to 90%). Any stall should be reported
+against this note with its seed and time.

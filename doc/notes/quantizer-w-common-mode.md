@@ -13,5 +13,5 @@ charge returns within 2 ns, but W has only OTA2's output behind it.
 **Fix.** A switch between W and the latch inputs (wqp, wqn), opened by ckq before the latches'
 clock rises. The kick stays on wqp and wqn (it moves them by about 0.1 V, common mode, and does
 not move the thresholds: trip points within 0.05 unit at tt on the ladder). The switch's own
-charge moved W by 11 mV with a 2u NMOS and 2u PMOS; the NMOS, which opens last, is now 1u: 4.5 mV
-at tt in bq_quant.
+charge moved W by 11 mV with a 2u NMOS and 2u PMOS; the NMOS, which opens last, is now 1u: 3.1 to
+3.9 mV over the corners in bq_quant.
