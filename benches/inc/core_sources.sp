@@ -8,8 +8,9 @@
 
 * Whole-core decks run at reltol 1e-3, chgtol 0.1 fC and abstol 0.1 nA: their
 * figures are 200-code means and an fs/2 estimate, while the settling and loop
-* benches keep the configuration's tolerances. A looser trtol let the latches
-* stall undecided (doc/notes/whole-core-solver.md).
+* benches keep the configuration's tolerances. A trtol of 10 or 40 left the
+* lowest code bit at 0 through two 12-period design runs, so trtol stays at its
+* default (doc/notes/whole-core-solver.md).
 .options reltol=1e-3 chgtol=1e-13 abstol=1e-10
 
 .param T    = {hs > 0.5 ? 390.625e-9 : 1562.5e-9}

@@ -39,7 +39,7 @@ The stops fall on different edges and move with the step history, and a retry fr
 iterate never recovers. In the CI run of 2026-12-20 all 24 mod_dc runs stopped, between 4.5 and
 175 periods, and each stand-in run that stopped did so at the same time as the mod_dc run of its
 case: for a given deck the stop is fixed, not random. A looser trtol (10 to 40) cost half the iterations but left the
-latches undecided in two of four runs, so it is not used. The rows that need the full runs stand
+lowest code bit at 0 through two of four 12-period runs, so it is not used. The rows that need the full runs stand
 on the pending list with a reason that starts with 'tool:', and mod_dc_short (64 periods at
 typical) stands in for them.
 
