@@ -4,7 +4,9 @@
 #   make             netlist every cell and run the whole modulator at typical (mod_dc_short)
 #   make cells       netlist the xschem leaf cells into build/cells/
 #   make schematics  rewrite the five cells still written by cells/gen/
-#   make test        what CI runs: the script and model tests, then the whole sign-off run
+#   make layouts     draw ota, dac1 and cf1 from layout/ into build/mag/ and build/gds/
+#   make pictures    redraw doc/layout_CELL.png from those layouts
+#   make test        what CI runs: the script and model tests, the drawn cells' sign-off, then the whole run
 # signoff (the project's sign-off tool) must be on PATH; only SIGNOFF PASS is signed off.
 
 SHELL      := /bin/bash
@@ -14,7 +16,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_SPICE := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIG     := signoff/alongcal.toml
 
-.PHONY: all cells schematics check-schematics typical test clean
+.PHONY: all cells schematics check-schematics layouts pictures typical test clean
 all: typical
 
 cells: $(CELL_SPICE)
@@ -43,11 +45,38 @@ check-schematics:
 	for f in build/gen/*; do cmp $$f cells/$$(basename $$f) || { echo "cells/$$(basename $$f) differs from what its generator writes"; exit 1; }; done
 	@echo "schematics: $$(ls build/gen | wc -l) files equal to their generators' output"
 
+# Drawn cells: one Magic Tcl script a cell, run from the root. ota's GDS gets EXTBlock over its
+# rppd bodies, which Magic does not write, and its script reports metal of two nets too close.
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := ota dac1 cf1
+
+layouts: build/gds/ota.gds build/pex/ota.spice build/mag/dac1.mag build/mag/cf1.mag
+
+build/mag/%.mag: layout/%.tcl
+	@mkdir -p build/mag build/gds
+	$(MAGIC) $< </dev/null >build/$*_magic.log 2>&1 || { tail -20 build/$*_magic.log; exit 1; }
+	@! grep -q CLASH build/$*_magic.log || { grep CLASH build/$*_magic.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
+build/gds/ota.gds: build/mag/ota.mag layout/extblock.py
+	python3 layout/extblock.py build/gds/ota_magic.gds $@
+
+# ota's extracted netlist, with its fingers merged, for the modulator's benches
+build/pex/%.spice: build/mag/%.mag layout/pex.tcl
+	CELL=$* $(MAGIC) layout/pex.tcl </dev/null >build/$*_pex.log 2>&1 || { tail -20 build/$*_pex.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "layout/pex.tcl wrote no subckt for $*"; exit 1; }
+
+pictures: layouts
+	$(PYTHON_EXE) layout/png.py ota 760 900
+	$(PYTHON_EXE) layout/png.py dac1 1800 560
+	$(PYTHON_EXE) layout/png.py cf1 900 700
+
 typical: cells
 	signoff sim $(CONFIG) mod_dc_short --corner tt
 
-test: check-schematics cells
+test: check-schematics cells layouts
 	python3 -m pytest -q model/tests tests
+	for c in ota dac1 cf1; do signoff run signoff/$$c.toml || exit 1; done
 	signoff run $(CONFIG)
 
 clean:
