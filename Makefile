@@ -6,6 +6,7 @@
 #   make schematics  rewrite the five cells still written by cells/gen/
 #   make layouts     draw ota, dac1 and cf1 from layout/ into build/mag/ and build/gds/
 #   make pictures    redraw doc/layout_CELL.png from those layouts
+#   make crossed     each block's shortest bench at the crossed corners (outside CI)
 #   make test        what CI runs: the script and model tests, the drawn cells' sign-off, then the whole run
 # signoff (the project's sign-off tool) must be on PATH; only SIGNOFF PASS is signed off.
 
@@ -16,7 +17,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_SPICE := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIG     := signoff/alongcal.toml
 
-.PHONY: all cells schematics check-schematics layouts pictures typical test clean
+.PHONY: all cells schematics check-schematics layouts pictures crossed typical test clean
 all: typical
 
 cells: $(CELL_SPICE)
@@ -70,6 +71,11 @@ pictures: layouts
 	$(PYTHON_EXE) layout/png.py ota 760 900
 	$(PYTHON_EXE) layout/png.py dac1 1800 560
 	$(PYTHON_EXE) layout/png.py cf1 900 700
+
+CROSSED := x_ss_cold_hv,x_ff_hot_lv,x_ss_bcs,x_ff_wcs
+crossed: cells layouts
+	signoff sim signoff/crossed.toml ota1_ac int1_step int1_loop bq_loop bias_ramp clk_dev bq_quant kit \
+	  --corner $(CROSSED) --out build/crossed -j 4 | tee build/crossed.log
 
 typical: cells
 	signoff sim $(CONFIG) mod_dc_short --corner tt

@@ -43,6 +43,30 @@ lowest code bit at 0 through two of four 12-period runs, so it is not used. The 
 on the pending list with a reason that starts with 'tool:', and mod_dc_short (64 periods at
 typical) stands in for them.
 
+**Further attempts (design runs outside CI, mod_dc's deck cut to 30 periods).** Nine cases
+of the CI run stop within 23 periods (ff_hot hs 1 xin -0.5 at 3.5 periods, tt hs 0 xin 0 at 0.5,
+ss_hot hs 0 xin 0 at 8.5, ...). Each change below was run on eight of them; since any change
+moves the stops, a change counts only if most of the eight reach 30 periods.
+
+| attempt | change | of eight, stopped within 30 periods |
+|---|---|---|
+| 4 | trapezoidal integration in place of Gear | 3 (one during reset, at the rstn edge) |
+| 4 | step bound T/200 (tt hs 1 only) | stopped at 14.5 periods |
+| 4 | breakpoints every 0.5 ns through both clusters (tt hs 1 only) | stopped at 0.5 periods |
+| 5 | rshunt 1e9 (1 nS on every node) | 4 |
+| 5 | pivrel 0.1 (Sparse pivots) | 3, two more with no operating point |
+| 6 | the biquad's vcmi from an ideal 0.352 V source | 1 |
+| 6 | the same through 1 kohm and 5.8 pF | 3 |
+
+Cutting the circuit down on the case that stopped at the rstn edge under trapezoidal
+integration (16 s a run) located the stop in the biquad's use of vcmi, the OTA input common
+mode that the ladder makes through about 8 kohm: the stop stays with the rppd resistors made
+ideal, without the reference inductors, without the first integrator, the latches or DAC2, and
+with 58 pF on vcmi; it goes with the biquad's vcmi on an ideal source, but not with that source
+behind 100 ohm. So no physical impedance at vcmi removes it: what matters is that vcmi is an
+unknown of the Newton solve, shared by the biquad's ten top-plate switches and its reset
+switches. No change of the circuit came out of it, and the rows stay 'tool:' rows.
+
 **Lead.** The stops of the CI run sit in the first 5 ns after a clk fall: tt hs 1 xin 0 at 0.8 ns
 (the ckq rise, the latches deciding), ff_hot hs 1 xin -0.5 at 2.4 ns and tt hs 0 xin 0 at 3.1 ns
 (the ph1 fall), ss_hot hs 1 xin -0.5 at 2.6 ns. In a rerun of the tt hs 0 xin 0 deck with every
