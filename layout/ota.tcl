@@ -17,6 +17,7 @@ set W  [expr {2 * $XC}]
 #------------------------------------------------------------------------------
 # paint helpers
 #------------------------------------------------------------------------------
+set NAMES {}
 proc um {v} { return "[format %.3f [expr {round($v * 200) / 200.0}]]um" }
 proc rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -209,6 +210,8 @@ proc net {name y pins} {
     }
     rect metal4 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     note4 $name $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    global NAMES
+    lappend NAMES [list $name [expr {($x1 + $x2) / 2.0}] $y]
 }
 
 #------------------------------------------------------------------------------
@@ -486,6 +489,15 @@ foreach {name x y layer} [list vdd 2.0 77.9 metal1 vss 2.5 36.7 metal1 inp 31.0 
     paint $layer
     label $name c $layer
     port make [incr i]
+}
+
+# internal nets named as in the schematic, so probes and the CM-loop break find them
+foreach entry $NAMES {
+    lassign $entry name x y
+    if {[lsearch {vdd vss inp inn outp outn ib vcmo hs} $name] >= 0} continue
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    paint metal4
+    label $name c metal4
 }
 
 select top cell
