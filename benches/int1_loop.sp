@@ -19,7 +19,7 @@ xb2 vdd 0 hs ib2 ibx2 bias
 xd1 ibx1 ibx1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 xd2 ibx2 ibx2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 
-* ---- ph2: Cf1 = 2.4 pF per side from output to summing node, 17 x 100 fF of DAC top plates on it
+* ---- ph2: the cf1 cell from output to summing node, 17 unit cap_cmim of DAC top plates on it
 x2 vdd 0 s2p s2n o2p o2n ib2 vcm hs ota
 cw2a o2p 0 50f
 cw2b o2n 0 50f
@@ -29,10 +29,10 @@ vj2p o2p f2p dc 0 ac {vac/2}
 vj2n o2n f2n dc 0 ac {-vac/2}
 ij2p 0 f2p dc 0 ac {iac/2}
 ij2n 0 f2n dc 0 ac {-iac/2}
-cf2p f2p s2n 2.4p
-cf2n f2n s2p 2.4p
-cd2p s2p 0 1.7p
-cd2n s2n 0 1.7p
+xcf2p vdd 0 s2n f2p 0 vcmi cf1
+xcf2n vdd 0 s2p f2n 0 vcmi cf1
+xdt2p s2p 0 cap_cmim w=8.2e-6 l=8.2e-6 m=17
+xdt2n s2n 0 cap_cmim w=8.2e-6 l=8.2e-6 m=17
 * DC only: summing nodes at vcmi with the differential output fed back (open above a few kHz)
 bd2p d2p 0 v='v(vcmi)-0.5*(v(f2p)-v(f2n))'
 bd2n d2n 0 v='v(vcmi)+0.5*(v(f2p)-v(f2n))'
@@ -49,8 +49,8 @@ vj1p o1p f1p dc 0 ac {vac/2}
 vj1n o1n f1n dc 0 ac {-vac/2}
 ij1p 0 f1p dc 0 ac {iac/2}
 ij1n 0 f1n dc 0 ac {-iac/2}
-cf1p f1p s1n 2.4p
-cf1n f1n s1p 2.4p
+xcf1p vdd 0 s1n f1p 0 vcmi cf1
+xcf1n vdd 0 s1p f1n 0 vcmi cf1
 cl1p f1p 0 0.5p
 cl1n f1n 0 0.5p
 bd1p d1p 0 v='v(vcmi)-0.5*(v(f1p)-v(f1n))'

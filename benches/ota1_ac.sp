@@ -4,9 +4,9 @@
 *------------------------------------------------------------------------------
 * ota1_ac: DC gain of OTA1's differential path at its operating point, with its ph2 load
 * (alongcal specification, "How each bench measures its figure"; architecture, section 4).
-* OTA1 takes ib1 from the bias generator (ib2 sinks into a diode like OTA2's). ph2 load: Cf1 =
-* 2.4 pF per side from each output to the opposite summing node, 17 x 100 fF of DAC top plates from
-* each summing node to ground. The loop is closed at DC only: the summing nodes sit at vcmi, with
+* OTA1 takes ib1 from the bias generator (ib2 sinks into a diode like OTA2's). ph2 load: the cf1
+* cell (24 units, 2.4 pF) from each output to the opposite summing node, 17 unit cap_cmim of DAC
+* top plates from each summing node to ground. The loop is closed at DC only: the summing nodes sit at vcmi, with
 * the differential output fed back through 1 MH (open above a few Hz); the AC drive comes through
 * 1 F. gain_db = |(outp - outn) / (inp - inn)| at 1 Hz. The operating point is checked first: the
 * output common mode within 50 mV of vcm, and every stage with at least 0.1 V across it (tail,
@@ -19,10 +19,11 @@ vci vcmi 0 0.353
 xb vdd 0 hs ib1 ib2 bias
 xd2 ib2 ib2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 xota vdda 0 inp inn outp outn ib1 vcm hs ota
-cfp outp inn 2.4p
-cfn outn inp 2.4p
-cdp inp 0 1.7p
-cdn inn 0 1.7p
+* Cf1 as drawn; the 17 DAC top plates as kit units
+xcfp vdd 0 inn outp 0 vcmi cf1
+xcfn vdd 0 inp outn 0 vcmi cf1
+xdtp inp 0 cap_cmim w=8.2e-6 l=8.2e-6 m=17
+xdtn inn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=17
 * wire loads: 50 fF on each output and summing node (the implementation contract)
 cwop outp 0 50f
 cwon outn 0 50f
