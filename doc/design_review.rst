@@ -2,8 +2,8 @@ alongcal design review table
 ============================
 
 Each finding of the alongcal design review (the plan's R1 to R13), of the second review of the
-plan (cases 1 and 2, below the table) and of the review of the first cut (1.1 to 1.12) has a
-row. "Covered" stands only where a test that runs in CI checks it; "pending" names the row of
+plan (cases 1 and 2, below the table) and of the review of the first cut (its findings F1 to F11
+and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only where a test that runs in CI checks it; "pending" names the row of
 ``signoff/pending`` that holds it.
 
 .. list-table::
@@ -59,7 +59,7 @@ row. "Covered" stands only where a test that runs in CI checks it; "pending" nam
      - int1_step could clip and pass.
      - Medium
      - Preset, then a 0.5 V step; the figure fails off 2%.
-     - Fault ``half_cf1`` must fail ``int1_settle_hs`` (covered).
+     - Fault ``half_cf1`` (schematic and layout) must fail ``int1_settle_hs`` (covered).
    * - R9
      - Full scale was ambiguous for mod_dc.
      - Medium
@@ -97,40 +97,43 @@ row. "Covered" stands only where a test that runs in CI checks it; "pending" nam
      - Medium
      - clk_d is a top port; the engine moves cal_sel at the clk_d fall.
      - Top level (covered by reading); pending ``engine``.
-   * - 1.1
+   * - 1.1, F1
      - The whole core never ran through.
      - High
      - par_q from a flop-like latch, no decision in reset, precharged latches, static reset
        latches in clkgen, edge clusters with breakpoints.
-     - The loop runs (doc/notes/whole-core-solver.md) but still stops at random; pending
-       ``alongcal:spec:mod_dc`` ('tool:'), stand-in row ``mod_dc_short``.
-   * - 1.2
+     - The loop runs (doc/notes/whole-core-solver.md, six recorded attempts) but still stops
+       at random; pending ``alongcal:spec:mod_dc`` ('tool:'), stand-in row ``mod_dc_short``.
+   * - 1.2, F2, F8
      - The whole core cost 11 to 39 s a period.
      - High
      - 1,104 MOS; chgtol and abstol loosened.
      - About 6 s a period; pending ``whole-core-runtime``.
-   * - 1.3
+   * - 1.3, F3
      - Latch kickback collapsed W.
      - High
      - A sampling switch between W and the latches; inputs always on vss.
      - Rows ``bq_quant_ones`` and ``bq_quant_cm`` at both speeds, every corner (covered).
-   * - 1.4
+   * - 1.4, F4
      - A stopped run printed a passing power.
      - High
      - Figures only from a run that reached its end.
      - ``test_short_run_fails``, ``test_garbled_file_fails``, ``test_missing_file_fails``
        (covered).
-   * - 1.5
+   * - 1.5, F5
      - Benches loaded blocks with ideal parts.
      - Medium
-     - 50 fF wire loads in the levels and the OTA benches.
-     - Partly: the OTA benches still load with ideal capacitors; pending ``layout-int1``.
-   * - 1.6
+     - 50 fF wire loads in the levels and the OTA benches; ota, dac1 and cf1 drawn and
+       simulated extracted; ota1_ac and int1_loop load OTA1 with the drawn cf1 and 17 kit units.
+     - Rows ``ota1_gain``, ``int1_settle_hs``, ``int1_settle_ls``, ``pm_ota1`` on the extracted
+       first-integrator cells (covered). The biquad's ph1 load in int1_loop is still an ideal
+       0.5 pF.
+   * - 1.6, F6
      - Settling margin was thin.
      - High
      - OTA slew doubled, R retuned.
      - Row ``int1_settle_hs`` with wire loads (covered).
-   * - 1.7
+   * - 1.7, F6
      - Noise margin was thin.
      - High
      - Wider input pair.
@@ -155,7 +158,24 @@ row. "Covered" stands only where a test that runs in CI checks it; "pending" nam
      - Low
      - Figures name their runs.
      - README and notes (covered by reading).
-   * - 1.12
+   * - F7
+     - The leaf schematics were written by a program.
+     - Medium
+     - Redraw each leaf cell as a drawing, slices as cells of their own.
+     - clkgen, elemmux's slices, latch, ladder, dac2, ota, passgate and inv are drawn; bias,
+       bootsw, cf1, dac1 and tgate are not (pending ``drawings``).
+   * - F10
+     - The discard bound threw away the +5% test element.
+     - Medium
+     - Bound at 10% of a unit.
+     - Pending ``engine`` (the RTL bench's +5% case).
+   * - F11
+     - A layout fault that no check sees.
+     - Medium
+     - A Cf1 unit left unconnected in the layout.
+     - Fault ``cf1_open_unit`` must fail row ``cf1_ratio`` of the drawn cf1's configuration
+       (covered); fault ``half_cf1`` now halves the drawn Cf1 too.
+   * - 1.12, F9
      - No bench showed the CM loops stable.
      - High
      - CM loop opened at the ota's node y; the CM loop compensated.
