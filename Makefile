@@ -3,7 +3,8 @@
 # -----------------------------------------------------------------------------
 #   make             netlist every cell and run the whole modulator at typical (mod_dc_short)
 #   make cells       netlist the xschem leaf cells into build/cells/
-#   make schematics  rewrite the five cells still written by cells/gen/
+#   make schematics  rewrite the three cells still written by cells/gen/
+#   make compare-drawings  netgen: each redrawn cell against its netlist as signed off
 #   make layouts     draw ota, dac1 and cf1 from layout/ into build/mag/ and build/gds/
 #   make pictures    redraw doc/layout_CELL.png from those layouts
 #   make crossed     each block's shortest bench at the crossed corners (outside CI)
@@ -17,7 +18,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_SPICE := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIG     := signoff/alongcal.toml
 
-.PHONY: all cells schematics check-schematics layouts pictures crossed typical test clean
+.PHONY: all cells schematics check-schematics compare-drawings layouts pictures crossed typical test clean
 all: typical
 
 cells: $(CELL_SPICE)
@@ -33,8 +34,8 @@ build/cells/%.spice: cells/%.sch cells/%.sym | build/xhome/.xschem
 build/xhome/.xschem:
 	mkdir -p $@
 
-# bias, bootsw, cf1, dac1 and tgate are still written by cells/gen/; the other cells are drawn.
-GENERATORS := cells/gen/int1_cells.py cells/gen/tgate_cells.py cells/gen/bias.py
+# bias, bootsw and dac1 are still written by cells/gen/; the other cells are drawn.
+GENERATORS := cells/gen/int1_cells.py cells/gen/bias.py
 
 schematics:
 	for g in $(GENERATORS); do python3 $$g || exit 1; done
@@ -45,6 +46,18 @@ check-schematics:
 	for g in $(GENERATORS); do CELLS_OUT=build/gen python3 $$g || exit 1; done
 	for f in build/gen/*; do cmp $$f cells/$$(basename $$f) || { echo "cells/$$(basename $$f) differs from what its generator writes"; exit 1; }; done
 	@echo "schematics: $$(ls build/gen | wc -l) files equal to their generators' output"
+
+# A cell redrawn from a generator's schematic must match the netlist signed off before it
+# (cells/signed/): devices, sizes and connections, by netgen.
+DRAWN := $(basename $(notdir $(wildcard cells/signed/*.spice)))
+compare-drawings: $(addprefix build/cells/,$(addsuffix .spice,$(DRAWN)))
+	@mkdir -p build/compare
+	for c in $(DRAWN); do \
+	  netgen -batch lvs "cells/signed/$$c.spice $$c" "build/cells/$$c.spice $$c" \
+	    $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl build/compare/$$c.out >build/compare/$$c.log 2>&1; \
+	  grep -q "Circuits match uniquely" build/compare/$$c.out || { echo "$$c: drawing differs from cells/signed/$$c.spice"; exit 1; }; \
+	  echo "$$c: drawing matches its signed-off netlist"; \
+	done
 
 # Drawn cells: one Magic Tcl script a cell, run from the root. ota's GDS gets EXTBlock over its
 # rppd bodies, which Magic does not write, and its script reports metal of two nets too close.

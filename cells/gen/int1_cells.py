@@ -1,4 +1,4 @@
-"""The first integrator's leaf cells (bootsw, cf1, dac1) as xschem schematics and symbols.
+"""The first integrator's leaf cells bootsw and dac1 as xschem schematics and symbols.
 
 Generator: it writes cells/NAME.sch and cells/NAME.sym (or into $CELLS_OUT); edit this file, not them."""
 import os
@@ -32,21 +32,6 @@ c.nmos("MX1", "x", "en", "q", "vss", "0.5u", "0.13u", "turn-on: pulls x to q (st
 c.nmos("MX2", "x", "g", "q", "vss", "0.5u", "0.13u", "once g is boosted x follows the input fully: mpg's vgs stays at -vdd")
 c.cap("CB", "p", "q", "13e-6", "13e-6", "boost cap 255 fF, ten times the gate load on g (about 25 fF): the boost is 0.91 vdd")
 c.write_sch(OUT + "bootsw.sch", cols=5); c.write_sym(OUT + "bootsw.sym")
-
-# ------------------------------------------------------------------ cf1
-c = Cell("cf1", [
- "cf1: first-integrator feedback capacitor of one side, Cf1 = 24 Cu = 2.4 pF between a (summing node) and b (OTA output),",
- "with its reset switch, on while rst is high, from the summing-node plate to vr (vcmi): with the OTA outputs shorted in reset (int1), it clears the",
- "differential charge and leaves the common-mode charge of operation (alongcal implementation contract, Leaf cells; design review R3).",
- "Cf1/Cs = 24/15 sets I1's scale at 13.33 mV a unit (alongcal architecture, section 1). Each unit is its own instance, so",
- "each carries its own mismatch draw; top plates (c0) on the summing node, bottom plates (c1) on the driven OTA output.",
-])
-for p, d in [("vdd", "inout"), ("vss", "inout"), ("a", "inout"), ("b", "inout"), ("rst", "in"), ("vr", "in")]:
-    c.port(p, d)
-c.nmos("MR", "a", "rst", "vr", "vss", "1u", "0.13u", "reset NMOS: a and vr both sit near vcmi (0.35 V), where one NMOS at full gate drive conducts well (about 3 kohm at ss_cold: 7 ns against 2.4 pF); off in operation")
-for i in range(24):
-    c.cap("C%d" % i, "a", "b", CU, CU, "unit %d of 24: 8.2 um square, 102 fF" % i)
-c.write_sch(OUT + "cf1.sch", cols=6); c.write_sym(OUT + "cf1.sym")
 
 # ------------------------------------------------------------------ dac1
 c = Cell("dac1", [
