@@ -7,14 +7,13 @@ R2, R11).
 
 A bench copy of the whole core adds 5% of a unit cap in parallel with each half of element j.
 The transistor core runs 64 start-up and 256 measured cycles at xin = 0 with its own par_q
-latched beside each code; the model (the loop equations of the alongcal architecture, section
-1) runs the same cycles with the element values that this run's netlist gives. Each code stream
-is demodulated with a Hann window and divided by -STF(-1), so each estimate reads e_j - e_ref
-(+0.050 units for the added 5%, sign included). diff_pct_unit = 100 |est_transistors -
-est_model|. Run by signoff as a command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR.
+latched beside each code. The model bench's die (model/bench.py: DAC1's element charges, Cf1
+and the biquad's caps, the OTAs, the step and the latches of this run) runs the same cycles
+through the model's loop, with the same 5% added and no noise. Each code stream is demodulated
+with a Hann window and divided by -STF(-1), so each estimate reads e_j - e_ref (+0.050 units for
+the added 5%, sign included). diff_pct_unit = 100 |est_transistors - est_model|.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -26,12 +25,14 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import codes  # noqa: E402
 import spicerun  # noqa: E402
 import alongcal_model as model  # noqa: E402
+import bench as model_bench  # noqa: E402
+import blocks  # noqa: E402
 
 J = 5                    # element under calibration
 N_START, N_MEAS = 64, 256
 ADD = 0.05               # the bench copy's extra capacitance, in units of the element's cap
-# element j's halves: unit caps between its bottom plates and the top-plate buses, by their
-# hierarchical names in the flattened core (the dac1 cell's instance names)
+# element j's halves lie between its bottom plates (bp<j>, bn<j>) and the top-plate buses
+# (topp, topn), inner nodes of dac1 that the schematic and the extracted layout both keep
 DAC = "xdut.xint1.xdac"
 
 
@@ -42,51 +43,21 @@ def ngspice(run, deck_name, text):
         sys.exit(f"cal_tone: {e}")
 
 
-def dac1_caps(netlist):
-    """The dac1 cell's cap_cmim instances: {instance: (node0, node1, w, l)}."""
-    text = open(netlist).read()
-    m = re.search(r"^\.subckt dac1 .*?^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        sys.exit("cal_tone: no dac1 subcircuit in the netlist")
-    body = re.sub(r"\n\+", " ", m.group(0))
-    caps = {}
-    for line in body.splitlines():
-        f = line.split()
-        if f and f[0].lower().startswith("x") and "cap_cmim" in [t.lower() for t in f]:
-            k = [t.lower() for t in f].index("cap_cmim")
-            par = dict(re.findall(r"(\w+)=([^\s]+)", line))
-            caps[f[0]] = (f[1], f[2], par.get("w"), par.get("l"))
-    return caps
-
-
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # 1. element values: every DAC1 unit cap as this run's models give it, measured alone
-    caps = dac1_caps(netlist)
-    if len(caps) != 34:
-        sys.exit(f"cal_tone: dac1 has {len(caps)} unit caps, not 34")
-    lines = [f"* cal_tone: DAC1 unit caps, one AC measurement each\n.include {header}\n"]
-    for i, (name, (_, _, w, l)) in enumerate(sorted(caps.items())):
-        lines.append(f"{name} c{i} 0 cap_cmim w={w} l={l}\nv{i} c{i} 0 dc 0 ac 1\n")
-    lines.append(".control\nac lin 1 1e6 1e6\n")
-    for i, name in enumerate(sorted(caps)):
-        lines.append(f"print abs(i(v{i}))/(2*pi*1e6)\n")
-    lines.append(".endc\n.end\n")
-    out = ngspice(run, "caps.sp", "".join(lines))
-    vals = [float(v) for v in re.findall(r"abs\(i\(v\d+\)\)/\(2\*pi\*1e6\)\s*=\s*([-+0-9.eE]+)", out)]
-    if len(vals) != 34:
-        sys.exit("cal_tone: could not read the 34 unit caps")
-    cval = dict(zip(sorted(caps), vals))
-    elem = element_caps(caps, cval)            # {element: (C_p, C_n)}, element 16 the reference
-    cu = float(np.mean([c for pair in elem.values() for c in pair]))
+    # 1. this run's die, through the model bench's own block decks
+    try:
+        die, _, caps = model_bench.die_at(run, header, netlist, 1, float(os.environ["SIGNOFF_TEMP"]))
+    except blocks.BlockError as e:
+        sys.exit(f"cal_tone: {e}")
+    _, cu = model_bench.element_caps(caps)
     add = ADD * cu
 
     # 2. the transistor core, bench copy with the added caps on element j
-    pj, nj = element_nodes(caps, J)
     deck = f"""* cal_tone: the whole core, bench copy: element {J} 5% larger
 .include {header}
 .include {netlist}
@@ -96,8 +67,8 @@ vinp inp 0 0.6
 vinn inn 0 0.6
 {cal_sources(J)}
 * the bench copy: 5% of a unit cap in parallel with each half of element {J}
-cadd_p {DAC}.{pj[0]} {DAC}.{pj[1]} {add:.6e}
-cadd_n {DAC}.{nj[0]} {DAC}.{nj[1]} {add:.6e}
+cadd_p {DAC}.bp{J} {DAC}.topp {add:.6e}
+cadd_n {DAC}.bn{J} {DAC}.topn {add:.6e}
 .tran {{T / 20}} {{t0 + {N_START + N_MEAS + 1} * T}} 0 {{tmax}}
 .control
 set num_threads=1
@@ -119,11 +90,11 @@ wrdata codes.dat {' '.join(f'v(d{k})' for k in range(15))} v(par_q)
     sel = slice(N_START, N_START + N_MEAS)
     est_t = model.fs2_estimate(c["y"][sel], c["par_q"][sel])
 
-    # 3. the model on the same cycles with the same element values
-    e = np.array([(elem[i][0] + elem[i][1]) / (2 * cu) - 1 for i in range(16)])
-    e[J] += ADD
-    e_ref = (elem[16][0] + elem[16][1]) / (2 * cu) - 1
-    r = model.run(np.zeros(N_START + N_MEAS), cal_j=J, e=e, e_ref=e_ref)
+    # 3. the model on the same cycles with the same die and the same 5%
+    die.e = die.e.copy()
+    die.e[J] += ADD
+    die.noise_in = die.noise_i1 = 0.0
+    r = model.run(np.zeros(N_START + N_MEAS), cal_j=J, die=die)
     est_m = model.fs2_estimate(r["y"][sel], r["par"][sel])
 
     diff = 100 * abs(est_t - est_m)
@@ -135,31 +106,11 @@ wrdata codes.dat {' '.join(f'v(d{k})' for k in range(15))} v(par_q)
         diff, why = 100.0, "par_q does not alternate every period"
     print(f"est_transistors = {est_t:+.5f}")
     print(f"est_model = {est_m:+.5f}")
-    print(f"ej_minus_eref_set = {e[J] - e_ref:+.5f}")
+    print(f"ej_minus_eref_set = {die.e[J] - die.e_ref:+.5f}")
     print(f"unit_cap_ff = {cu * 1e15:.3f}")
     print(f"diff_pct_unit = {diff:.4f}")
     if why:
         print(f"# diff_pct_unit failed by the bench's own check: {why}")
-
-
-def element_nodes(caps, e):
-    """The (bottom, top) nodes of element e's p-half and n-half unit caps."""
-    p = [v for k, v in caps.items() if re.fullmatch(rf"x\w*cp{e}", k, re.I)]
-    n = [v for k, v in caps.items() if re.fullmatch(rf"x\w*cn{e}", k, re.I)]
-    if len(p) != 1 or len(n) != 1:
-        sys.exit(f"cal_tone: cannot find element {e}'s two unit caps in dac1")
-    return (p[0][0], p[0][1]), (n[0][0], n[0][1])
-
-
-def element_caps(caps, cval):
-    out = {}
-    for e in range(17):
-        p = [cval[k] for k in caps if re.fullmatch(rf"x\w*cp{e}", k, re.I)]
-        n = [cval[k] for k in caps if re.fullmatch(rf"x\w*cn{e}", k, re.I)]
-        if len(p) != 1 or len(n) != 1:
-            sys.exit(f"cal_tone: cannot find element {e}'s two unit caps in dac1")
-        out[e] = (p[0], n[0])
-    return out
 
 
 def cal_sources(j):

@@ -2,7 +2,9 @@
 # test_benches.py    The whole-core benches' post scripts on known streams
 # -----------------------------------------------------------------------------
 import os
+import shutil
 import sys
+import tempfile
 
 import numpy as np
 import pytest
@@ -92,3 +94,81 @@ def test_recovery_counts_the_periods():
 def test_recovery_fails_a_locked_stream():
     c = codes.codes(case("lock15.dat"), 1, 1.2, 220)
     assert recovery.figures(c["y"])["recovered"] == 0
+
+
+# =============================================================================
+# the model bench
+# =============================================================================
+
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import blocks  # noqa: E402
+import bench as model_bench  # noqa: E402
+import decimation  # noqa: E402
+
+
+def model_codes():
+    d = np.loadtxt(os.path.join(CASES, "model_codes.dat"), skiprows=1)
+    return d[:, 0], d[:, 1].astype(int)
+
+
+def test_model_sndr_of_a_known_tone():
+    # tone at -3 dBFS, one spur 60 dB under it, and the fs/2 term outside the band
+    y, _ = model_codes()
+    sndr, sfdr = decimation.sndr_sfdr(y, 29, 4096 // 128)
+    assert sndr == pytest.approx(60.0, abs=0.1)
+    assert sfdr == pytest.approx(60.0, abs=0.1)
+
+
+def test_model_fs2_term_reads_its_sign():
+    # +0.25 with par 0: the element is 0.25 / -STF(-1) = -0.050 units
+    y, par = model_codes()
+    assert model.fs2_estimate(y, par) == pytest.approx(-0.05, abs=1e-3)
+    assert model.fs2_estimate(y, 1 - par) == pytest.approx(0.05, abs=1e-3)
+
+
+def test_model_sfdr_picks_the_larger_spur_in_either_order():
+    n = np.arange(4096)
+    tone = 10 * np.sin(2 * np.pi * 29 * n / 4096)
+    big, small = 10 * 10 ** (-70 / 20), 10 * 10 ** (-80 / 20)
+    for a, b in ((big, small), (small, big)):
+        y = tone + a * np.sin(2 * np.pi * 13 * n / 4096) + b * np.sin(2 * np.pi * 47 * n / 4096)
+        assert decimation.sndr_sfdr(y, 29, 64)[1] == pytest.approx(70.0, abs=0.1)
+
+
+def test_model_engine_reads_plus_five_percent():
+    # design review R1: the engine's table entry of a +5% element, sign included
+    assert model_bench.self_check() == pytest.approx(0.05, abs=1e-3)
+
+
+def test_model_step_reads_slew_and_tau():
+    with tempfile.TemporaryDirectory() as run:
+        shutil.copy(os.path.join(CASES, "model_step.dat"), os.path.join(run, "step_hs1.dat"))
+        _, times = blocks.step_deck("header", "netlist", 1)
+        s = blocks.read_step(run, 1, times)
+    assert s["sr_v_per_s"] == pytest.approx(100e6, rel=0.05)
+    assert s["tau_s"] == pytest.approx(8e-9, rel=0.05)
+    assert s["step_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["model_step_short.dat", "model_step_garbled.dat"])
+def test_model_step_fails_a_short_or_garbled_file(name):
+    with tempfile.TemporaryDirectory() as run:
+        shutil.copy(os.path.join(CASES, name), os.path.join(run, "step_hs1.dat"))
+        _, times = blocks.step_deck("header", "netlist", 1)
+        with pytest.raises(blocks.BlockError):
+            blocks.read_step(run, 1, times)
+
+
+def test_model_element_errors_from_charges():
+    # an element 5% larger than the reference on both halves reads +0.050 units; the unit is
+    # the rotating mean, which the large element itself moves by 0.3%
+    c = np.full(17, 103e-15)
+    c[5] *= 1.05
+    elem, cu = model_bench.element_caps({"p": c, "n": c})
+    e = elem / cu - 1
+    assert e[5] - e[16] == pytest.approx(0.05, rel=0.005)
+    # one half alone moves the element by half as much
+    p = c.copy()
+    p[5] = 103e-15
+    elem, cu = model_bench.element_caps({"p": p, "n": c})
+    assert (elem[5] - elem[16]) / cu == pytest.approx(0.025, rel=0.005)

@@ -63,3 +63,48 @@ with open(os.path.join(HERE, "garbled.dat")) as f:
 lines[500] = "1.0e-05 0.0 Timestep too small\n"
 with open(os.path.join(HERE, "garbled.dat"), "w") as f:
     f.writelines(lines)
+
+# =============================================================================
+# model cases
+# =============================================================================
+
+# codes at fs, 4096 periods: a -3 dBFS tone at bin 29, a spur 60 dB under it at bin 13, and
+# +0.25 units with par 0, -0.25 with par 1 (an element 5% small reads -0.050 units)
+m = np.arange(4096)
+par_m = m % 2
+y_m = (15 * 10 ** (-3 / 20) * np.sin(2 * np.pi * 29 * m / 4096)
+       + 15 * 10 ** (-63 / 20) * np.sin(2 * np.pi * 13 * m / 4096)
+       + np.where(par_m == 0, 0.25, -0.25))
+with open(os.path.join(HERE, "model_codes.dat"), "w") as f:
+    f.write("y par_q\n")
+    for yv, pv in zip(y_m, par_m):
+        f.write(f"{yv:.7f} {pv}\n")
+
+# the first integrator's step as ngspice writes it: 0.5 V from -0.25 V at t_edge = 2.5 T +
+# 10.5 ns (hs 1), slewing at 100 V/us to within 0.1 V, then tau = 8 ns; a preset of -0.25 V
+T1 = 390.625e-9
+t_edge = 2.5 * T1 + 10.5e-9
+tstop = 2.5 * T1 + 11e-9 + 0.25e-6
+ts = np.arange(0, tstop + 0.5e-9, 0.5e-9)
+slew_end = t_edge + 0.4 / 100e6
+v_s = np.where(ts < t_edge, -0.25,
+               np.where(ts < slew_end, -0.25 + 100e6 * (ts - t_edge),
+                        0.25 - 0.1 * np.exp(-(ts - slew_end) / 8e-9)))
+
+
+def write_step(name, rows):
+    with open(os.path.join(HERE, name), "w") as f:
+        f.write("time v(i1p)-v(i1n)\n")
+        for tv, vv in rows:
+            f.write(f"{tv:.6e} {vv:.8f}\n")
+
+
+step_rows = list(zip(ts, v_s))
+write_step("model_step.dat", step_rows)
+write_step("model_step_short.dat", step_rows[: len(step_rows) // 2])
+write_step("model_step_garbled.dat", step_rows)
+with open(os.path.join(HERE, "model_step_garbled.dat")) as f:
+    lines = f.readlines()
+lines[400] = "1.9e-07 Timestep too small\n"
+with open(os.path.join(HERE, "model_step_garbled.dat"), "w") as f:
+    f.writelines(lines)

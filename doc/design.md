@@ -134,3 +134,29 @@ The whole-core benches (mod_dc, cal_tone, recovery) share `benches/inc/core_sour
 edge clusters (section 4), so no time step spans a latch decision or a phase edge.
 
 Periods: hs 1: T = 390.625 ns (2.56 MHz); hs 0: T = 1562.5 ns (640 kHz).
+
+## 9. Model
+
+The model (`model/`) is the command bench `model`. At each corner and mismatch seed it runs
+five short decks on the cells of that run, builds one die from them, and runs the loop of
+architecture section 1 at both speeds with the engine's own arithmetic (`model/engine.py`) and
+the decimation filter. Each parameter is printed beside the figures, with the suffix of its
+speed. The decks are listed in the following table.
+
+| deck | circuit | parameters |
+|---|---|---|
+| model_caps | dac1 into ideal integrators, one element a window; cf1 and the biquad's caps at AC | 17 element capacitances per half, Cf1, C1, C2 and CfA/B |
+| model_latch | ladder, taps buffered, 15 latches; seven single decisions | each latch's trip point against its threshold |
+| model_ota_hs1, _hs0 | both OTAs on the bias cell, output forced by a servo; OTA1 in its ph2 network | DC curve, gain and output limits of each OTA; OTA1's in-band input noise and its sampled thermal noise (estimates from .noise) |
+| model_step_hs1, _hs0 | bootsw, dac1, cf1, tgate, elemctl and ota on ideal phases: reset, preset, full-scale step | slew rate, time constant and delay of the first integrator |
+
+The loop solves each integrator by charge with the OTA's DC curve (finite gain as leakage,
+clipping at the output limits), keeps the first integrator's settling residual, samples the
+input on the in-service set, trips each latch at its offset, and adds kT/C at the corner's
+temperature and OTA1's noise as samples. The input is a tone of 29 periods in 65,536 codes
+(1.13 kHz at hs 1, 283 Hz at hs 0) at -3 dBFS. The engine runs with len = 13 from reset; after
+17 dumps (one discarded, sixteen valid) the record of 65,536 codes is decimated by 32 and its
+SNDR and SFDR are read up to fs/128, with the calibrated codes (y_corr) and, for the figure
+before calibration, the raw codes of the same record (y_raw). The run checks that a +5% element
+reads T = +0.050 units and prints whether calibration beat the raw codes. It takes about
+one minute of CPU.
