@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 #   make             netlist every cell and run the whole modulator at typical (mod_dc_short)
 #   make cells       netlist the xschem leaf cells into build/cells/
-#   make schematics  rewrite the three cells still written by cells/gen/
+#   make schematics  rewrite the two cells still written by cells/gen/
 #   make compare-drawings  netgen: each redrawn cell against its netlist as signed off
 #   make layouts     draw ota, dac1 and cf1 from layout/ into build/mag/ and build/gds/
 #   make pictures    redraw doc/layout_CELL.png from those layouts
@@ -34,8 +34,8 @@ build/cells/%.spice: cells/%.sch cells/%.sym | build/xhome/.xschem
 build/xhome/.xschem:
 	mkdir -p $@
 
-# bias, bootsw and dac1 are still written by cells/gen/; the other cells are drawn.
-GENERATORS := cells/gen/int1_cells.py cells/gen/bias.py
+# bootsw and dac1 are still written by cells/gen/; the other cells are drawn.
+GENERATORS := cells/gen/int1_cells.py
 
 schematics:
 	for g in $(GENERATORS); do python3 $$g || exit 1; done

@@ -116,7 +116,7 @@ the Python packages of `requirements.txt`. One case of one bench runs with, for 
 | path | what |
 |---|---|
 | `cells/` | leaf cells, xschem schematics and symbols (netlisted by `make cells` into `build/cells/`) |
-| `cells/gen/` | generators of the three leaf cells not yet drawn (`make check-schematics` checks them); `cells/signed/` the netlists of redrawn cells as signed off |
+| `cells/gen/` | generators of the two leaf cells not yet drawn (bootsw, dac1) (`make check-schematics` checks them); `cells/signed/` the netlists of redrawn cells as signed off |
 | `spice/` | the levels above the leaf cells in hand-written SPICE: elemmux, int1, biquad, quantizer, alongcal |
 | `benches/` | ngspice decks of the rows and their post scripts; `benches/inc/` the whole-core fixture; `benches/dev/` design benches (clk_dev also carries the row clk_contract) |
 | `model/` | the Python model (its seed: the loop equations) and its tests |

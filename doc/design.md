@@ -18,7 +18,7 @@ architecture (sections cited by number). The specification's rows are in
 ## 2. Leaf cells
 
 The leaf cells are xschem schematics, `cells/NAME.sch` and `.sym`, netlisted by the Makefile.
-bias, bootsw and dac1 are still written by the generators in `cells/gen/`; the others are
+bootsw and dac1 are still written by the generators in `cells/gen/`; the others are
 drawn, and `make compare-drawings` matches each redrawn cell against its netlist as signed off.
 
 | cell | ports, in order | job |
