@@ -99,12 +99,16 @@ each failed its row, as it must. The whole CI run took 62 minutes on 8 cores.
 ## Use
 
 The project needs `signoff`, the sign-off tool of these machines (on PATH), with ngspice,
-xschem and the IHP SG13G2 kit under `$PDK_ROOT`. signoff's last line is its verdict: only
+xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT`. signoff's last line is its verdict: only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
     make          # netlist the cells and run the whole modulator at typical (mod_dc_short)
-    make test     # the script and model tests and the whole sign-off run (what CI runs)
+    make test     # the tests, the drawn cells' sign-off and the whole sign-off run (what CI runs)
+
+Outside CI: `make crossed` runs each block's shortest bench at the crossed corners,
+`make compare-drawings` matches the redrawn cells against their netlists as signed off, and
+`make pictures` redraws the layout pictures.
 
 `make` needs nothing beyond this README; `make test` is what `.ci/run` calls after installing
 the Python packages of `requirements.txt`. One case of one bench runs with, for example,
@@ -116,11 +120,13 @@ the Python packages of `requirements.txt`. One case of one bench runs with, for 
 | path | what |
 |---|---|
 | `cells/` | leaf cells, xschem schematics and symbols (netlisted by `make cells` into `build/cells/`) |
-| `cells/gen/` | generators of the two leaf cells not yet drawn (bootsw, dac1) (`make check-schematics` checks them); `cells/signed/` the netlists of redrawn cells as signed off |
+| `cells/gen/` | generators of the two leaf cells not yet drawn (bootsw, dac1; `make check-schematics` checks them) |
+| `cells/signed/` | netlists of the redrawn cells as signed off (`make compare-drawings` matches each drawing against its own) |
+| `layout/` | Magic Tcl scripts of the drawn cells (ota, dac1, cf1), the EXTBlock step for ota's rppd, ota's extraction with merged fingers, the layout pictures |
 | `spice/` | the levels above the leaf cells in hand-written SPICE: elemmux, int1, biquad, quantizer, alongcal |
 | `benches/` | ngspice decks of the rows and their post scripts; `benches/inc/` the whole-core fixture; `benches/dev/` design benches (clk_dev also carries the row clk_contract) |
-| `model/` | the Python model (its seed: the loop equations) and its tests |
-| `tests/` | tests of the bench scripts on the streams in `tests/cases/` (written by `tests/cases/make_cases.py`); planted faults in `tests/faults/` |
-| `tools/devcount.py` | counts the devices under a subcircuit |
-| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `doc/` | the implementation contract, the design review table, design notes |
+| `model/` | the Python model: block simulations per die, the loop equations, the engine's arithmetic, decimation |
+| `tests/` | tests of the bench scripts and the model on the inputs in `tests/cases/` (written by `tests/cases/make_cases.py`); planted faults in `tests/faults/` |
+| `tools/` | `devcount.py` counts the devices under a subcircuit; `datasheet.py` writes the datasheet's table from a run |
+| `signoff/` | the sign-off configurations (the modulator, each drawn cell, the crossed corners), the locked limits' copy, the pending list |
+| `doc/` | the datasheet, the implementation contract, the design review table, design notes, layout pictures |
