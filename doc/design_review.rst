@@ -38,7 +38,8 @@ and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only w
      - Each rotation stepped the input gain.
      - Medium
      - Gain factor in the engine; the model samples on the in-service set.
-     - Pending ``model``, ``engine``.
+     - The model applies both; a run without the gain factor (tt, seed 1, hs 1) read 77.8 dB
+       against 78.6 dB, but the bench does not print that comparison (pending ``model``).
    * - R5
      - Dumps in reset or overload were stored.
      - Medium
@@ -69,9 +70,10 @@ and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only w
    * - R10
      - The noise budget was optimistic.
      - Medium
-     - ota1_ac prints OTA1's noise from .noise, an estimate.
-     - ota1_ac's printed figures (covered); 84 dB from noise not reached, pending
-       ``ota1-noise``.
+     - ota1_ac prints OTA1's noise from .noise, an estimate; the model takes its sampled
+       thermal noise per die from the same kind of deck.
+     - The model bench's rows: ``sndr`` 76.3 to 80.9 dB over 80 samples, missed (pending
+       ``alongcal:spec:sndr`` and ``ota1-noise``).
    * - R11
      - The run budget did not fit.
      - High
