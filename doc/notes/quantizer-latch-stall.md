@@ -33,3 +33,18 @@ mismatch decides. Offset falls with a faster edge (3.1 mV rms at 0.1 ns, 4.0 mV 
 
 **Fix.** None yet: the latch clock stays fast (0.36 ns, 10 to 90%). Any stall should be reported
 against this note with its seed and time.
+
+## latch_trip, nominal
+
+**What failed.** The first latch_trip run at tt with no mismatch stopped with "Timestep too small"
+at 8.41 us, the ckq rise of period 21 (latch 4 under test, W 0.75 unit from its threshold; every
+other latch at least one unit from its own). The node named was vrp_l. With reltol 1e-3 and the
+breakpoints below, the same run stopped at 5.29 us, again at a ckq rise.
+
+**Cause.** As in the third cut: one step spanned the ck rise, where the fifteen latches share
+their switch-node charge at once, and the Newton attempt that followed ran away.
+
+**Fix.** Two sources in the bench that drive nothing put breakpoints at 0.2, 0.35, 0.5, 0.7, 0.9,
+1.2, 1.9 and 2.7 ns after the ckq rise starts, and the deck keeps the configuration's reltol of
+1e-4.
+The nominal run and every mismatch sample reached their end.
