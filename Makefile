@@ -8,7 +8,11 @@
 #   make layouts     draw ota, dac1 and cf1 from layout/ into build/mag/ and build/gds/
 #   make pictures    redraw doc/layout_CELL.png from those layouts
 #   make crossed     each block's shortest bench at the crossed corners (outside CI)
-#   make test        what CI runs: the script and model tests, the drawn cells' sign-off, then the whole run
+#   make mismatch    the latches' offsets over 20 seeds (outside CI)
+#   make engine-cases  rewrite tests/cases/engine/ from the engine's model
+#   make flow        the calibration engine through the kit's stock OpenROAD flow, into build/flow/
+#   make engine-gates  the routed engine's netlist through engine_tb
+#   make test        what CI runs: the engine's flow, the tests, the drawn cells' sign-off, then the whole run
 # signoff (the project's sign-off tool) must be on PATH; only SIGNOFF PASS is signed off.
 
 SHELL      := /bin/bash
@@ -18,7 +22,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_SPICE := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 CONFIG     := signoff/alongcal.toml
 
-.PHONY: all cells schematics check-schematics compare-drawings layouts pictures crossed typical test clean
+.PHONY: all cells schematics check-schematics compare-drawings layouts pictures crossed mismatch typical engine-cases flow engine-gates test clean
 all: typical
 
 cells: $(CELL_SPICE)
@@ -85,17 +89,51 @@ pictures: layouts
 	$(PYTHON_EXE) layout/png.py dac1 1800 560
 	$(PYTHON_EXE) layout/png.py cf1 900 700
 
+mismatch: cells layouts
+	signoff sim signoff/mismatch.toml latch_trip --corner tt --out build/mismatch -j 4 | tee build/mismatch.log
+
 CROSSED := x_ss_cold_hv,x_ff_hot_lv,x_ss_bcs,x_ff_wcs
 crossed: cells layouts
 	signoff sim signoff/crossed.toml ota1_ac int1_step int1_loop bq_loop bias_ramp clk_dev bq_quant kit \
 	  --corner $(CROSSED) --out build/crossed -j 4 | tee build/crossed.log
 
+# -----------------------------------------------------------------------------
+# calibration engine
+# -----------------------------------------------------------------------------
+engine-cases:
+	python3 tests/cases/make_engine_cases.py
+
+# The flow takes minutes, so it runs once here and engine_flow only reads its reports.
+FLOW_MAKE    := $(MAKE) -f $(FLOW_HOME)/Makefile WORK_HOME=$(CURDIR)/build/flow DESIGN_CONFIG=$(CURDIR)/flow/config.mk
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/alongcal_engine/base
+
+# engine_flow checks that the reports belong to the RTL and the set-up now in the tree.
+FLOW_SOURCES := rtl/alongcal_engine.sv $(wildcard flow/*)
+
+flow:
+	@mkdir -p build/flow && rm -f build/flow/sources.sha256
+	sha256sum $(FLOW_SOURCES) >build/flow/sources.sha256.run
+	$(FLOW_MAKE) finish >build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; exit 1; }
+	$(FLOW_MAKE) $(CURDIR)/$(FLOW_RESULTS)/6_final.cdl >>build/flow/flow.log 2>&1
+	mv build/flow/sources.sha256.run build/flow/sources.sha256
+
+# The routed netlist in engine_tb, on the kit's cell models, after make flow (a design check;
+# no row reads it).
+engine-gates:
+	iverilog -g2012 -o build/flow/engine_gates.vvp $(FLOW_RESULTS)/6_final.v \
+	  $(FLOW_HOME)/platforms/$(PDK)/verilog/sg13g2_stdcell.v tb/engine_tb.sv 2>build/flow/engine_gates.log
+	for c in tests/cases/engine/*.txt; do echo $$c; vvp -n build/flow/engine_gates.vvp +case=$$c | grep -E '^(failures|unknown_outputs) = '; done
+
 typical: cells
 	signoff sim $(CONFIG) mod_dc_short --corner tt
 
+# The engine's flow takes minutes on its own cores: it runs beside the tests and the drawn
+# cells' sign-off, and the whole run starts once it is done.
 test: check-schematics cells layouts
-	python3 -m pytest -q model/tests tests
-	for c in ota dac1 cf1; do signoff run signoff/$$c.toml || exit 1; done
+	$(MAKE) flow & flow=$$!; \
+	python3 -m pytest -q model/tests tests && \
+	for c in ota dac1 cf1; do signoff run signoff/$$c.toml || exit 1; done; \
+	status=$$?; wait $$flow || exit 1; [ $$status -eq 0 ] || exit 1
 	signoff run $(CONFIG)
 
 clean:

@@ -20,8 +20,10 @@ and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only w
      - High
      - T[j] = -acc/(5 2^len) estimates e_j - e_ref.
      - Model test ``test_plus_five_percent_element_reads_plus_0050``; bench-script test
-       ``test_fs2_estimate_sign_and_size`` (covered). RTL bench and sign-flip patch: pending
-       ``engine``.
+       ``test_fs2_estimate_sign_and_size``; engine tests ``test_plus_five_percent_element_reads_plus_0050``
+       and ``test_flipped_demodulation_sign_fails`` in ``tests/test_engine.py``; row
+       ``engine_bench`` (the RTL against ``model/engine.py`` on five streams) and fault
+       ``demod_sign`` that must fail it (covered).
    * - R2
      - par could pair with the wrong code.
      - High
@@ -38,13 +40,17 @@ and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only w
      - Each rotation stepped the input gain.
      - Medium
      - Gain factor in the engine; the model samples on the in-service set.
-     - The model applies both; a run without the gain factor (tt, seed 1, hs 1) read 77.8 dB
+     - The gain factor bit for bit in row ``engine_bench`` and in
+       ``test_gain_is_one_fifteenth_of_the_deviation`` (covered); the model's run with a
+       rotation inside the FFT window: pending ``model``.
+       The model applies both; a run without the gain factor (tt, seed 1, hs 1) read 77.8 dB
        against 78.6 dB, but the bench does not print that comparison (pending ``model``).
    * - R5
      - Dumps in reset or overload were stored.
      - Medium
      - Discard rules in the engine.
-     - Pending ``engine``.
+     - Row ``engine_bench``: its cases ``overload`` (60 periods at 1.1 FS, and an element at
+       +15% whose dumps are all discarded) and ``reset_mid`` (reset inside a dump) (covered).
    * - R6
      - The CMFB resistor did not scale with hs.
      - High
@@ -93,12 +99,15 @@ and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only w
      - ovl rose on valid inputs.
      - Medium
      - ovl only on a run of more than 8 codes at +-15.
-     - Pending ``engine``.
+     - Row ``engine_bench`` compares ovl on every code, with no ovl in the sine and DC cases
+       (covered).
    * - Case 2
      - clk_d did not leave the core.
      - Medium
      - clk_d is a top port; the engine moves cal_sel at the clk_d fall.
-     - Top level (covered by reading); pending ``engine``.
+     - Top level (covered by reading); cal_sel from flops on the clk_d fall, compared after
+       every fall in row ``engine_bench``, and its 20 ns budget after the fall in row
+       ``engine_setup`` (covered).
    * - 1.1, F1
      - The whole core never ran through.
      - High

@@ -104,6 +104,7 @@ xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT`. signoff's last line is i
 `signoff/pending`.
 
     make          # netlist the cells and run the whole modulator at typical (mod_dc_short)
+    make flow     # the calibration engine through the kit's stock OpenROAD flow (minutes); make test runs it
     make test     # the tests, the drawn cells' sign-off and the whole sign-off run (what CI runs)
 
 Outside CI: `make crossed` runs each block's shortest bench at the crossed corners,
@@ -125,7 +126,10 @@ the Python packages of `requirements.txt`. One case of one bench runs with, for 
 | `layout/` | Magic Tcl scripts of the drawn cells (ota, dac1, cf1), the EXTBlock step for ota's rppd, ota's extraction with merged fingers, the layout pictures |
 | `spice/` | the levels above the leaf cells in hand-written SPICE: elemmux, int1, biquad, quantizer, alongcal |
 | `benches/` | ngspice decks of the rows and their post scripts; `benches/inc/` the whole-core fixture; `benches/dev/` design benches (clk_dev also carries the row clk_contract) |
-| `model/` | the Python model: block simulations per die, the loop equations, the engine's arithmetic, decimation |
+| `model/` | the Python model: block simulations per die, the loop equations, the engine's arithmetic (`engine.py`), decimation |
+| `rtl/` | the calibration engine in SystemVerilog |
+| `tb/` | the engine's self-checking Icarus testbench (its cases in `tests/cases/engine/`, written by `tests/cases/make_engine_cases.py`) |
+| `flow/` | the engine's set-up for the kit's stock OpenROAD flow (`make flow` runs it into `build/flow/`) |
 | `tests/` | tests of the bench scripts and the model on the inputs in `tests/cases/` (written by `tests/cases/make_cases.py`); planted faults in `tests/faults/` |
 | `tools/` | `devcount.py` counts the devices under a subcircuit; `datasheet.py` writes the datasheet's table from a run |
 | `signoff/` | the sign-off configurations (the modulator, each drawn cell, the crossed corners), the locked limits' copy, the pending list |

@@ -160,3 +160,71 @@ SNDR and SFDR are read up to fs/128, with the calibrated codes (y_corr) and, for
 before calibration, the raw codes of the same record (y_raw). The run checks that a +5% element
 reads T = +0.050 units and prints whether calibration beat the raw codes. It takes about
 one minute of CPU.
+
+## 10. Calibration engine
+
+The engine (`rtl/alongcal_engine.sv`) runs on the core's `clk_d`. It samples `d` and `par_q`
+at the clk_d rise, demodulates the codes at fs/2 in an integrate-and-dump of 2^len periods,
+stores each element's error and corrects every code from a table by code. Its arithmetic is
+`model/engine.py`, bit for bit. Fixed-point values are in units (one DAC1 element) times 2^16.
+
+The ports are given in the following table.
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | clk_d |
+| rst_n | in | 1 | asynchronous reset, active low; released inside at the second clk_d rise |
+| d | in | 15 | thermometer code of the latches |
+| par_q | in | 1 | par of the code's own period |
+| len | in | 5 | dump length 2^len periods, 4 to 16 (values outside are taken as 4 or 16); read at the first sample of each dump |
+| cal_sel | out | 16 | one-hot j, the element under calibration; changes only after the clk_d fall |
+| y_corr | out | 22, signed | corrected code, units x 2^16 |
+| y_raw | out | 5, signed | y = 2 popcount(d) - 15 of the same code |
+| tbl_addr | out | 4 | table entry shown on tbl_data, stepping 0 to 15 each period |
+| tbl_data | out | 18, signed | corr(tbl_addr), units x 2^16 |
+| done | out | 1 | 16 valid dumps taken; high with the first corrected code |
+| ovl | out | 1 | the code on y_raw ends an unbroken run of more than 8 codes at \|y\| = 15 |
+
+A code sampled at clk_d rise n appears on y_raw, y_corr, done and ovl after rise n + 2. The
+last sample of a dump is taken at rise n; j steps at that edge and cal_sel follows at the
+clk_d fall that ends period n, so the code of period n + 1 is the first made with the new j,
+and elemmux takes it in the gap before ph1 (section 4). With the reset synchronizer, the first
+code after rst_n rises is sampled at the third clk_d rise.
+
+For each code, y = 2 popcount(d) - 15 and acc += y (par_q = 0) or -y (par_q = 1). At the end
+of a dump T = -acc / (5 x 2^len), rounded to 2^-16 of a unit, so T estimates e_j - e_ref with
+its sign (design review R1). A dump is discarded and T[j] kept when it is the first after
+reset, when ovl was high on any of its codes, or when |T| exceeds 0.1 unit (6554). j then steps
+whether the dump was kept or not. Reset clears every T.
+
+After each dump the table is rebuilt for the new j: corr(m) = sum of T over the elements that
+drive the m lowest thermometer bits, less the sum over the other in-service elements. Each
+code is then corrected as
+
+    c      = y + corr(popcount(d))
+    y_corr = c + c x G,  G = (16 T[j] - sum T) x 0x1111 / 2^16, in units x 2^20
+
+where G is (T[j] - mean T)/15 (design review R4), with 1/15 taken as 0x1111 / 2^16. Until 16
+dumps have been kept, y_corr = y x 2^16. The table is by popcount, so a code with a bubble is
+corrected as its thermometer equivalent, off by at most twice the difference of two elements'
+T.
+
+ovl needs a run of more than 8 codes at |y| = 15. The model's ideal loop, with DC inputs
+ramped in up to 0.93 FS, shows runs of at most 5 (second review, case 1).
+
+The engine's timing is closed through the kit's stock OpenROAD flow (`make flow`) at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. clk_d is constrained at the
+core's own period at high speed, 390.625 ns, high for 170 ns, with 1 ns of setup uncertainty.
+No faster clock ever drives it, so no tighter period is set, and the margin stands as slack on
+the paths. The budgets that bind come from section 4 and are given in the following table.
+
+| path | budget | routed, worst corner |
+|---|---|---|
+| d, par_q to the sampling flops | settled 10 ns before the clk_d rise | 9.25 ns slack, slow |
+| clk_d fall to cal_sel at the pins | 20 ns | 1.32 ns, 17.7 ns slack, slow |
+| register to register | 390.6 ns | 22.3 ns longest (d0 to sum_t), slow |
+| hold, register to register | 0 | 0.13 ns slack, fast |
+| d, par_q hold after the clk_d rise | held until after the clk_d fall, taken as 20 ns | 19.7 ns slack, fast |
+
+The routed block holds 9,577 cells on 121,868 um2 of cell area, with no routing violation.
+The flow's `make lvs` fails as installed, so the flow's LVS is not run.
