@@ -111,6 +111,10 @@ Outside CI: `make crossed` runs each block's shortest bench at the crossed corne
 `make compare-drawings` matches the redrawn cells against their netlists as signed off, and
 `make pictures` redraws the layout pictures.
 
+The calibration engine has no LVS of its own: the stock flow's `make lvs` fails as installed, so
+the routed block is judged by the router's DRC count, the flow's timing at both corners, and
+engine_tb (the routed netlist also passes it, `make engine-gates`).
+
 `make` needs nothing beyond this README; `make test` is what `.ci/run` calls after installing
 the Python packages of `requirements.txt`. One case of one bench runs with, for example,
 
