@@ -41,10 +41,9 @@ and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only w
      - Medium
      - Gain factor in the engine; the model samples on the in-service set.
      - The gain factor bit for bit in row ``engine_bench`` and in
-       ``test_gain_is_one_fifteenth_of_the_deviation`` (covered); the model's run with a
-       rotation inside the FFT window: pending ``model``.
-       The model applies both; a run without the gain factor (tt, seed 1, hs 1) read 77.8 dB
-       against 78.6 dB, but the bench does not print that comparison (pending ``model``).
+       ``test_gain_is_one_fifteenth_of_the_deviation`` (covered). The model applies both; a run
+       without the gain factor (tt, seed 1, hs 1) read 77.8 dB against 78.6 dB, but the bench
+       does not print that comparison (pending ``model``).
    * - R5
      - Dumps in reset or overload were stored.
      - Medium
@@ -179,7 +178,8 @@ and the repairs 1.1 to 1.12 that answer them) has a row. "Covered" stands only w
      - The discard bound threw away the +5% test element.
      - Medium
      - Bound at 10% of a unit.
-     - Pending ``engine`` (the RTL bench's +5% case).
+     - Row ``engine_bench``, case ``plus_five`` (the +5% element measured and kept), and the
+       model's self-check (+0.0499 units) (covered).
    * - F11
      - A layout fault that no check sees.
      - Medium
