@@ -9,11 +9,15 @@ Signal Processing, 2010). It works from 1.08 to 1.32 V and -40 to 125 C, full sc
 peak-to-peak differential, at 2.56 MHz with a 20 kHz band (pin `hs` = 1) or 640 kHz with a
 5 kHz band at a quarter of the bias current (`hs` = 0).
 
-Every block of the modulator is on transistors and meets its own rows at every corner, and the
-whole modulator runs its loop on transistors. Its long runs still stop at random in the
+Every block of the modulator is on transistors, the first integrator's OTA, feedback DAC and
+feedback capacitor are drawn in Magic and simulated from their extracted layouts, the Python
+model gives SNDR and SFDR at every corner over 20 mismatch seeds, and the SystemVerilog
+calibration engine passes its bench and closes timing through the kit's stock OpenROAD flow.
+The whole modulator runs its loop on transistors, but its long runs stop at random in the
 machine's ngspice, so the whole-core rows stand on the pending list with a 'tool:' reason and a
-64-period run stands in at typical (see Results). The drawn first integrator, the full Python
-model, the calibration engine and the datasheet are not built yet (`signoff/pending`).
+64-period run stands in at typical. SNDR misses its 78 dB by up to 1.7 dB, set by OTA1's sampled
+thermal noise. The datasheet is `doc/datasheet.md`; what is not met or not built is in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -25,10 +29,13 @@ model, the calibration engine and the datasheet are not built yet (`signoff/pend
                                    +-----------------------+      +------------------+ dac +----------------------+
  clk, rstn --> clkgen: ph1 ph1e ph2 par ph1p0/1 ph2p0/1 rst ckq clk_d par_q          ^ vcm, vcmi, taps  |
  hs -------> bias: ib1 (OTA1), ib2 (OTA2), x4 legs                                   +------------------+
+
+ d[14:0], par_q, clk_d --> calibration engine (rtl/): demodulation at fs/2, table, correction --> y_corr, cal_sel --> cal0..cal15
 ```
 
-Top ports: `vdd vss inp inn vrefp vrefn clk hs rstn cal0..cal15 d0..d14 par_q clk_d`. The
-implementation contract (cell ports, clocking, element rule, wire loads) is `doc/design.md`.
+Top ports of the analog core: `vdd vss inp inn vrefp vrefn clk hs rstn cal0..cal15 d0..d14 par_q
+clk_d`; the engine's ports are in the datasheet. The implementation contract (cell ports,
+clocking, element rule, wire loads, model, engine) is `doc/design.md`.
 
 ## Results
 
