@@ -87,6 +87,27 @@ output only after the falling edge of `clk_d`, in the gap before ph1, and the co
 the next ph1 fall. The edge order and delays at each corner are in the implementation contract,
 section 4.
 
+The calibration engine's pins are listed in the following table. A code sampled at clk_d rise n
+appears on y_raw and y_corr after rise n + 2.
+
+| Pin | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | the core's clk_d |
+| rst_n | in | 1 | reset, active low, released inside at the second clk_d rise |
+| d | in | 15 | thermometer code |
+| par_q | in | 1 | chopping phase of the code's period |
+| len | in | 5 | dump length 2^len periods, 4 to 16 |
+| cal_sel | out | 16 | one-hot element under calibration, to cal0 .. cal15 |
+| y_corr | out | 22, signed | corrected code, units x 2^16 |
+| y_raw | out | 5, signed | uncorrected code |
+| tbl_addr, tbl_data | out | 4, 18 | the correction table, one entry a period |
+| done | out | 1 | sixteen valid dumps taken |
+| ovl | out | 1 | a run of more than 8 codes at full scale |
+
+The engine is 9,577 cells and 0.122 mm2 after the stock OpenROAD flow, with 9.2 ns of setup
+slack at the slow corner and 0.13 ns of hold slack at the fast corner (5 % derate), from the
+design run of the flow that preceded the CI run named in section 4.
+
 ## 7. Power
 
 Power is drawn from the supply and both references. At typical, the 64-period whole-core runs of
