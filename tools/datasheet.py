@@ -75,11 +75,11 @@ def limit_text(spec):
 
 
 def source(spec, netlists):
+    """Every transistor bench simulates the first integrator's drawn cells (ota, dac1, cf1)
+    from their extracted layouts and the other cells from their schematics."""
     if spec["figure"].startswith("model."):
         return "model"
-    if "extracted" in netlists:
-        return "extracted first integrator"
-    return "schematic"
+    return "transistors, ota, dac1 and cf1 extracted"
 
 
 def table(run):

@@ -39,69 +39,86 @@ clocking, element rule, wire loads, model, engine) is `doc/design.md`.
 
 ## Results
 
-From the CI run of 2026-12-20, 10:47 UTC (`.ci/run` in a fresh clone with an empty HOME,
-`signoff run signoff/alongcal.toml`, verdict SIGNOFF OPEN; every row on the schematic netlists
-with their wire-load estimates, no layout yet). "Worst" is the worst corner and speed of the four
-corners (tt; ss_hot, 1.08 V, 125 C; ss_cold, 1.08 V, -40 C; ff_hot, 1.32 V, 125 C).
+From the CI run of 2026-12-20, 16:46 UTC (`.ci/run` in a fresh clone with an empty HOME,
+`signoff run signoff/alongcal.toml` after the drawn cells' own configurations). The first
+integrator's ota, dac1 and cf1 are simulated from their extracted layouts, every other cell from
+its schematic with the wire-load estimates of the implementation contract. "Worst" is the worst
+of the four corners (tt; ss_hot, 1.08 V, 125 C; ss_cold, 1.08 V, -40 C; ff_hot, 1.32 V, 125 C),
+both speeds, and for the model 20 mismatch seeds each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First-integrator OTA DC gain, both speeds | at least 50 | 56.52 | dB | ss_hot hs=0 | 56.52 | 64.74 | met |
-| First integrator settles to 0.05%, high speed | at most 160 | 108.5 | ns | ss_hot hs=1 | 66.87 | 108.5 | met |
-| First integrator settles to 0.05%, low speed | at most 640 | 471.6 | ns | ss_cold hs=0 | 174.8 | 471.6 | met |
-| Phase margin of OTA1 in its loaded loop, both phases | at least 60 | 68.59 | deg | ss_cold hs=1 | 68.59 | 78.79 | met |
-| Phase margin of OTA2 in its loaded loop, both phases | at least 60 | 83.81 | deg | ff_hot hs=1 | 83.81 | 87.03 | met |
-| Phase margin of OTA1's output common-mode loop | at least 60 | 87.58 | deg | ff_hot hs=0 | 87.58 | 92.57 | met |
-| Phase margin of OTA2's output common-mode loop | at least 60 | 76.92 | deg | ff_hot hs=0 | 76.92 | 89.92 | met |
-| Bias start-up ratio after 1 us and 1 ms ramps | 0.95 to 1.05 | 1.0001 | ratio | ss_cold hs=0 | 1 | 1.0001 | met |
-| clkgen against its contract, both speeds (project row) | at most 0 | 0 | count | every corner | 0 | 0 | met |
-| Biquad driving the real quantizer: ones against the ideal count (project row) | at most 0 | 0 | count | every corner, both speeds | 0 | 0 | met |
-| Biquad driving the real quantizer: W common-mode move (project row) | at most 10 | 4.36 | mV | ss_cold hs=0 | 3.07 | 4.36 | met |
-| Whole modulator, 200 cycles: DC error | at most 1 | | %FS | | | | not measured: every run stopped in ngspice |
-| Power at typical, high speed | at most 0.3 | | mW | | | | not measured: every run stopped in ngspice |
-| Power at typical, low speed | at most 0.15 | | mW | | | | not measured: every run stopped in ngspice |
-| fs/2 estimate of a 5% element, transistors against the model | at most 0.5 | | %unit | | | | not measured: every run stopped in ngspice |
-| Recovery from 0.9 FS to 0.5 FS (project row) | at least 1 | | flag | | | | not measured: the run stopped in ngspice |
-| SNDR, SFDR from the model; the engine's five rows | | | | | | | not built |
+| OTA1 DC gain, both speeds, extracted | at least 50 | 56.52 | dB | ss_hot hs=0 | 56.52 | 64.74 | met |
+| First integrator settling, high speed, extracted | at most 160 | 116.5 | ns | ss_hot hs=1 | 71.7 | 116.5 | met |
+| First integrator settling, low speed, extracted | at most 640 | 499.2 | ns | ss_cold hs=0 | 186.3 | 499.2 | met |
+| OTA1 phase margin, both phases | at least 60 | 65.31 | deg | ss_cold hs=1 | 65.31 | 76.11 | met |
+| OTA2 phase margin, both phases | at least 60 | 83.23 | deg | ss_cold hs=1 | 83.23 | 86.39 | met |
+| OTA1 output common-mode loop phase margin | at least 60 | 77.80 | deg | tt hs=0 | 77.80 | 80.30 | met |
+| OTA2 output common-mode loop phase margin | at least 60 | 71.30 | deg | ff_hot hs=0 | 71.30 | 74.28 | met |
+| Bias start-up ratio | 0.95 to 1.05 | 1.0001 | ratio | ss_cold hs=0 | 1 | 1.0001 | met |
+| SNDR, 20 kHz band, calibrated (model) | at least 78 | 76.39 | dB | ff_hot seed 12 | 76.39 | 80.80 | missed, pending |
+| SFDR, 20 kHz band, calibrated (model) | at least 84 | 88.46 | dB | ff_hot seed 12 | 88.46 | 97.91 | met |
+| SFDR, 20 kHz band, uncalibrated (model) | printed | | dB | | 72.95 | 90.95 | printed |
+| Calibration engine against the model, every output (Icarus) | 0 | 0 | count | | | | met |
+| Calibration engine, unknown outputs after reset | 0 | 0 | count | | | | met |
+| Calibration engine, routing violations | 0 | 0 | count | | | | met |
+| Calibration engine, setup slack, slow corner, 5% derate | at least 0 | 9.246 | ns | | | | met |
+| Calibration engine, hold slack, fast corner, 5% derate | at least 0 | 0.126 | ns | | | | met |
+| Whole modulator, 200 cycles: DC error | at most 1 | | %FS | | | | not measured: the runs stop in ngspice or run out of time |
+| Power at typical, high speed | at most 0.3 | | mW | | | | not measured, as above |
+| Power at typical, low speed | at most 0.15 | | mW | | | | not measured, as above |
+| fs/2 estimate of a 5% element against the model | at most 0.5 | | %unit | | | | not measured, as above |
+| Biquad driving the real quantizer: ones against the ideal (project row) | 0 | 0 | count | every corner | 0 | 0 | met |
+| Biquad driving the real quantizer: W common-mode move (project row) | at most 10 | 3.82 | mV | ss_hot hs=0 | 2.82 | 3.82 | met |
+| clkgen against its contract (project row) | 0 | 0 | count | every corner | 0 | 0 | met |
+| DAC1 element charge before calibration, 20 seeds, tt (project row) | at most 1 | 0.271 | % | seed 11 | 0.106 | 0.271 | met |
+| OTA1 input offset, 20 seeds, tt (project row) | at most 5 | 3.30 | mV | hs=0 seed 20 | | | met |
+| Recovery from 0.9 FS to 0.5 FS (project row) | at least 1 | | flag | | | | not measured, as above |
 
-The whole modulator's loop works on transistors, and its runs stop in the machine's ngspice at a
-fixed edge for each corner and input (the same 'timestep too small' at the same time in mod_dc
-and mod_dc_short), between 4.5 and 175 periods into the run (`doc/notes/whole-core-solver.md`).
-mod_dc, the power rows, cal_tone and recovery stand on the pending list with a 'tool:' reason.
-Three of the six 64-period stand-in runs (mod_dc_short, tt) reached their end in that CI run:
+The stretch rows of the same run: SNDR in the 5 kHz band 76.10 to 80.50 dB against 81 (missed),
+SFDR after calibration in the 20 kHz band 88.46 to 97.91 dB against 90 (2 of 80 samples under),
+in the 5 kHz band 91.79 to 97.22 dB against 90 (met). Every drawn cell's configuration ended
+SIGNOFF PASS in the same CI run (ota_gain, dac1_elem, cf1_ratio with its layout fault).
+
+The whole modulator's loop works on transistors. Five of the six 64-period stand-in runs
+(mod_dc_short, tt) reached their end in that CI run, each with the exact mean code:
 
 | case | mean code | against | error | power |
 |---|---|---|---|---|
-| hs 1, xin -0.5 | -7.542 | -7.5 | 0.28 %FS | 0.1996 mW |
-| hs 1, xin +0.5 | +7.458 | +7.5 | 0.28 %FS | 0.1979 mW |
-| hs 0, xin -0.5 | -7.542 | -7.5 | 0.28 %FS | 0.0614 mW |
+| hs 1, xin -0.5 | -7.500 | -7.5 | 0.00 %FS | 0.2046 mW |
+| hs 1, xin 0 | 0.000 | 0 | 0.00 %FS | 0.2030 mW |
+| hs 1, xin +0.5 | +7.500 | +7.5 | 0.00 %FS | 0.2008 mW |
+| hs 0, xin -0.5 | -7.500 | -7.5 | 0.00 %FS | 0.0626 mW |
+| hs 0, xin 0 | 0.000 | 0 | 0.00 %FS | 0.0623 mW |
 
-(0.28 %FS is the smallest error that 48 odd codes can show about 7.5.) One full mod_dc run, at
-ss_hot, hs 1, xin 0.5, reached its end in a design run outside CI: 0.067 %FS, 0.189 mW.
+The sixth (hs 0, xin +0.5) stopped in ngspice at 13.3 us. The 221-period mod_dc runs, cal_tone
+and recovery stopped in ngspice or were cut at their 10 minutes; at about 12.6 s a period with
+eight runs at once (`rusage` of the hs 1, xin +0.5 stand-in: 68 periods, 12,656 accepted and
+1,952 rejected timepoints, 68,987 Newton iterations, 860 s) a full mod_dc run would need 46
+minutes, so those rows stand pending (`doc/notes/whole-core-solver.md`). The whole core has
+1,104 MOS, 73 rppd and 140 cap_cmim on its schematics (`tools/devcount.py alongcal`).
 
-The whole core has 1,104 MOS, 73 rppd and 140 cap_cmim (`tools/devcount.py alongcal`). In that CI
-run a tt, hs 1 stand-in cost 8.8 s a period with eight runs at once (`rusage`: 69 periods, 12,389
-accepted and 1,701 rejected timepoints, 67,479 Newton iterations, 606 s).
-
-Run times in the same CI run (wall time of one run; signoff runs eight at a time):
+Run times in the same CI run (wall time of one run from its folder's files; signoff runs eight
+at a time):
 
 | bench | runs | longest | median |
 |---|---|---|---|
-| ota1_ac | 8 | 1 s | 1 s |
-| int1_loop | 8 | 4 s | 4 s |
-| bq_loop | 8 | 8 s | 5 s |
-| bias_ramp | 8 | 19 s | 16 s |
-| int1_step | 8 | 50 s | 42 s |
+| ota1_ac | 8 | under 1 s | under 1 s |
+| int1_loop | 8 | 6 s | 5 s |
+| bq_loop | 8 | 9 s | 7 s |
+| bias_ramp | 8 | 23 s | 22 s |
+| int1_step | 8 | 60 s | 49 s |
 | kit | 4 | under 1 s | under 1 s |
-| clk_dev | 4 | 129 s | 122 s |
-| bq_quant | 8 | 199 s | 187 s |
-| mod_dc | 24 | 1,684 s (stopped) | 411 s (stopped) |
-| mod_dc_short | 6 | 616 s | 418 s |
-| cal_tone | 4 | 1,035 s (stopped) | 508 s (stopped) |
-| recovery | 1 | 830 s (stopped) | 830 s (stopped) |
+| clk_dev | 4 | 194 s | 161 s |
+| bq_quant | 8 | 265 s | 241 s |
+| ota1_dc | 40 | under 1 s | under 1 s |
+| dac1_charge | 20 | 74 s | 34 s |
+| model | 80 | 191 s | 53 s |
+| engine_tb | 1 | 72 s | 72 s |
+| mod_dc_short | 6 | 926 s | 881 s |
+| mod_dc, cal_tone, recovery | 29 | cut at 10 minutes | |
 
-The spec check took 3,422 s and the three planted faults (no_startup, half_cf1, par_delay) 266 s;
-each failed its row, as it must. The whole CI run took 62 minutes on 8 cores.
+The engine's flow ran beside the tests before the sign-off run. RUNTIMES_LINE
 
 ## Use
 
