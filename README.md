@@ -123,7 +123,8 @@ The engine's flow ran beside the tests before the sign-off run. RUNTIMES_LINE
 ## Use
 
 The project needs `signoff`, the sign-off tool of these machines (on PATH), with ngspice,
-xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT`. signoff's last line is its verdict: only
+xschem, Magic, netgen, Icarus, the stock OpenROAD flow under `$FLOW_HOME` and the IHP SG13G2
+kit under `$PDK_ROOT`. signoff's last line is its verdict: only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
@@ -132,7 +133,7 @@ xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT`. signoff's last line is i
     make test     # the tests, the drawn cells' sign-off and the whole sign-off run (what CI runs)
 
 Outside CI: `make crossed` runs each block's shortest bench at the crossed corners,
-`make compare-drawings` matches the redrawn cells against their netlists as signed off, and
+`make mismatch` the latches' offsets over 20 seeds, `make compare-drawings` matches the redrawn cells against their netlists as signed off, and
 `make pictures` redraws the layout pictures.
 
 The calibration engine has no LVS of its own: the stock flow's `make lvs` fails as installed, so
