@@ -92,7 +92,7 @@ The whole modulator's loop works on transistors. Five of the six 64-period stand
 | hs 0, xin 0 | 0.000 | 0 | 0.00 %FS | 0.0623 mW |
 
 The sixth (hs 0, xin +0.5) stopped in ngspice at 13.3 us. The 221-period mod_dc runs, cal_tone
-and recovery stopped in ngspice or were cut at their 10 minutes; at about 12.6 s a period with
+and recovery stopped in ngspice or were cut at their 10 minutes (5 since); at about 12.6 s a period with
 eight runs at once (`rusage` of the hs 1, xin +0.5 stand-in: 68 periods, 12,656 accepted and
 1,952 rejected timepoints, 68,987 Newton iterations, 860 s) a full mod_dc run would need 46
 minutes, so those rows stand pending (`doc/notes/whole-core-solver.md`). The whole core has
@@ -116,9 +116,15 @@ at a time):
 | model | 80 | 191 s | 53 s |
 | engine_tb | 1 | 72 s | 72 s |
 | mod_dc_short | 6 | 926 s | 881 s |
-| mod_dc, cal_tone, recovery | 29 | cut at 10 minutes | |
+| mod_dc, cal_tone, recovery | 29 | cut at 10 minutes (5 since) | |
 
-The engine's flow ran beside the tests before the sign-off run. RUNTIMES_LINE
+The engine's flow ran beside the tests before the sign-off run and took about 6 minutes on all
+cores. The spec check took 3,709 s. Four of the five planted faults (no_startup, par_delay,
+half_cf1, demod_sign) failed their rows, as they must. The fifth, dac1_element_large, was then
+aimed at the model's sfdr row, which signoff reran one sample at a time: its first 31 of 80
+samples all failed (sfdr 44 dB at tt, seed 1), and the run was stopped at 18:18 UTC because it
+would have taken the CI run past two hours. The fault now fails the row dac1_mismatch, and the
+whole-core runs are cut at 5 minutes; that final tree has not had a complete CI run.
 
 ## Use
 
