@@ -123,8 +123,9 @@ cores. The spec check took 3,709 s. Four of the five planted faults (no_startup,
 half_cf1, demod_sign) failed their rows, as they must. The fifth, dac1_element_large, was then
 aimed at the model's sfdr row, which signoff reran one sample at a time: its first 31 of 80
 samples all failed (sfdr 44 dB at tt, seed 1), and the run was stopped at 18:18 UTC because it
-would have taken the CI run past two hours. The fault now fails the row dac1_mismatch, and the
-whole-core runs are cut at 5 minutes; that final tree has not had a complete CI run.
+would have taken the CI run past two hours. The fault now fails the row dac1_mismatch (signoff's fault
+run in a fresh clone of the final tree: 20 of 20 samples at 18.7 to 19.0 %, against 1 %), and
+the whole-core runs are cut at 5 minutes; that final tree has not had a complete CI run.
 
 ## Use
 
