@@ -3,7 +3,7 @@
 * bq_loop.sp    Loop gain of OTA2 in its biquad networks
 *------------------------------------------------------------------------------
 * bq_loop: loop gain of OTA2 in the biquad's networks, ph1 and ph2, hs from the row, and OTA2's
-* DC gain (alongcal architecture, section 4; design review R6, R7). OTA2 is the ota cell on ib2
+* DC gain (alongcal architecture, section 4; design review R6, R7). OTA2 is the ota2 cell on ib2
 * from the bias generator. ph2: Cf = 250 fF per side from each output to the opposite summing
 * node, C1 + C2 + C2 = 650 fF from each summing node to ground, 16 latch inputs (100 fF) per side
 * on the output; ph1: Cf only on the summing node, same load. The OTA's own input capacitance
@@ -27,7 +27,7 @@ xd2 ibx2 ibx2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 xd3 ibx3 ibx3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 
 * ---- ph2
-x2 vdd 0 s2p s2n o2p o2n ib2 vcm hs ota
+x2 vdd 0 s2p s2n o2p o2n ib2 vcm hs ota2
 cw2a o2p 0 50f
 cw2b o2n 0 50f
 cw2c s2p 0 50f
@@ -48,7 +48,7 @@ ld2p d2p s2p 1e6
 ld2n d2n s2n 1e6
 
 * ---- ph1
-x1 vdd 0 s1p s1n o1p o1n ib1 vcm hs ota
+x1 vdd 0 s1p s1n o1p o1n ib1 vcm hs ota2
 cw1a o1p 0 50f
 cw1b o1n 0 50f
 cw1c s1p 0 50f
@@ -68,7 +68,7 @@ ld1n d1n s1n 1e6
 
 * ---- DC gain, ph2 load
 vdd3 vdd3 0 {vdd}
-x3 vdd3 0 inp inn o3p o3n ib3 vcm hs ota
+x3 vdd3 0 inp inn o3p o3n ib3 vcm hs ota2
 cf3p o3p inn 250f
 cf3n o3n inp 250f
 cs3p inp 0 650f

@@ -2,13 +2,13 @@
 # cm_loop.py    Output common-mode loop gain of the OTAs in a loop deck
 # -----------------------------------------------------------------------------
 """Post script of int1_loop and bq_loop. The OTA's output common-mode loop closes inside the
-ota cell (output -> sense pair -> diode y -> the small output sources), so it is opened there:
-a copy of this run's ota subcircuit, with the gates that node y drives moved to a node yg and
-both brought out, replaces each OTA of the deck, and a series source between y and yg and a
-shunt source into yg inject in turn (Middlebrook's double injection, as the deck does for the
-differential loop at the outputs). The deck's own networks, loads and bias are kept. Prints
-pm_cm_ph1 and pm_cm_ph2 and their worse, pm_cm_deg; pm_cm_deg is 0 when the copy cannot be
-made, a run fails, or |T| never falls through 1."""
+OTA cell, ota or ota2 (output -> sense pair -> diode y -> the small output sources), so it is
+opened there: a copy of this run's subcircuit of that cell, with the gates that node y drives
+moved to a node yg and both brought out, replaces each OTA of the deck, and a series source
+between y and yg and a shunt source into yg inject in turn (Middlebrook's double injection, as
+the deck does for the differential loop at the outputs). The deck's own networks, loads and bias
+are kept. Prints pm_cm_ph1 and pm_cm_ph2 and their worse, pm_cm_deg; pm_cm_deg is 0 when the
+copy cannot be made, a run fails, or |T| never falls through 1."""
 import math
 import os
 import re
@@ -17,14 +17,14 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 
-CM_NODE = "y"          # the ota cell's common-mode control node (diode MY)
+CM_NODE = "y"          # the OTA cells' common-mode control node (diode MY)
 
 
-def break_copy(cells):
-    """The ota subcircuit as ota_cmx, with the gates on CM_NODE moved to yg, y and yg ports."""
-    m = re.search(r"^\.subckt ota (.*?)$(.*?)^\.ends", cells, re.M | re.S | re.I)
+def break_copy(cells, cell):
+    """The cell's subcircuit as ota_cmx, with the gates on CM_NODE moved to yg, y and yg ports."""
+    m = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", cells, re.M | re.S | re.I)
     if not m:
-        raise spicerun.SimError("no ota subcircuit in the run's cells")
+        raise spicerun.SimError(f"no {cell} subcircuit in the run's cells")
     ports, body = m.group(1).split(), re.sub(r"\n\+", " ", m.group(2))
     lines, moved = [], 0
     for line in body.splitlines():
@@ -36,7 +36,7 @@ def break_copy(cells):
             line = " ".join(f)
         lines.append(line)
     if moved < 2:
-        raise spicerun.SimError(f"the ota cell has {moved} gates on {CM_NODE}; expected its two output sources")
+        raise spicerun.SimError(f"the {cell} cell has {moved} gates on {CM_NODE}; expected its two output sources")
     return ".subckt ota_cmx " + " ".join(ports + [CM_NODE, "yg"]) + "\n" + "\n".join(lines) + "\n.ends\n"
 
 
@@ -93,16 +93,16 @@ def main():
         cells = open(os.path.join(run, "cells.spice")).read()
         circuit = deck[:deck.index("\n.control")]
 
-        # the two loop copies of the deck (x1: ph1, x2: ph2) on the break copy
-        n_ota = 0
+        # the two loop copies of the deck (x1: ph1, x2: ph2), one cell, on the break copy
+        found = []
         for k in ("1", "2"):
-            pat = re.compile(rf"^(x{k} (?:\S+ ){{9}})ota\s*$", re.M)
-            circuit, n = pat.subn(rf"\1y{k} g{k} ota_cmx\nvx{k} y{k} g{k} dc 0 ac {{vcx}}\n"
-                                  rf"ix{k} 0 g{k} dc 0 ac {{icx}}", circuit)
-            n_ota += n
-        if n_ota != 2:
-            raise spicerun.SimError(f"found {n_ota} of the deck's two loop OTAs (x1, x2)")
-        text = circuit + "\n" + break_copy(cells) + ".param vcx=0 icx=0\n" + CONTROL
+            pat = re.compile(rf"^(x{k} (?:\S+ ){{9}})(ota2?)\s*$", re.M)
+            found += [m.group(2) for m in pat.finditer(circuit)]
+            circuit = pat.sub(rf"\1y{k} g{k} ota_cmx\nvx{k} y{k} g{k} dc 0 ac {{vcx}}\n"
+                              rf"ix{k} 0 g{k} dc 0 ac {{icx}}", circuit)
+        if len(found) != 2 or found[0] != found[1]:
+            raise spicerun.SimError(f"expected the deck's two loop OTAs (x1, x2) of one cell, found {found}")
+        text = circuit + "\n" + break_copy(cells, found[0]) + ".param vcx=0 icx=0\n" + CONTROL
         out = spicerun.ngspice(run, "cm_loop.sp", text)
         with open(os.path.join(run, "cm_loop.dat")) as f:
             f.readline()

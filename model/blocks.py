@@ -242,7 +242,7 @@ xo1   vdd 0 i1p i1n o1p o1n ib1 vcm hs ota
 b1x   x1    0  v = max(-0.1, min(0.1, 2 * (v(vt) - v(o1p) + v(o1n))))
 b1p   i1p   0  v = v(vcmi) + 0.5 * v(x1)
 b1n   i1n   0  v = v(vcmi) - 0.5 * v(x1)
-xo2   vdd 0 i2p i2n o2p o2n ib2 vcm hs ota
+xo2   vdd 0 i2p i2n o2p o2n ib2 vcm hs ota2
 b2x   x2    0  v = max(-0.1, min(0.1, 2 * (v(vt) - v(o2p) + v(o2n))))
 b2p   i2p   0  v = v(vcmi) + 0.5 * v(x2)
 b2n   i2n   0  v = v(vcmi) - 0.5 * v(x2)

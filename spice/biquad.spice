@@ -35,7 +35,7 @@
 .subckt biquad vdd vss i1p i1n vcm vcmi ib hs ph1 ph1e ph2 ph1p0 ph1p1 ph2p0 ph2p1 rst
 + dacp dacn wp wn
 
-xota vdd vss sb sa wp wn ib vcm hs ota
+xota vdd vss sb sa wp wn ib vcm hs ota2
 
 * ---- inverted phases, one for every passgate on that phase
 xiv1  vdd vss ph1   ph1b   inv

@@ -24,7 +24,7 @@ thermal noise. The datasheet is `doc/datasheet.md`; what is not met or not built
 ```
             +--------+  busp/busn  +-----------------------+  I1  +------------------+  W  +----------------------+
  inp,inn -->| bootsw |------------>| dac1 (17 x 2 Cu)      |----->| biquad           |---->| W sampling switch    |--> d[14:0]
-            +--------+             | int1: ota + cf1       |      | ota, C1, C2I/Y,  |     | 15 latches (hi, lo)  |
+            +--------+             | int1: ota + cf1       |      | ota2, C1, C2I/Y, |     | 15 latches (hi, lo)  |
  vrefp,vrefn --------------------->| elemmux <- lo, cal    |      | CfA/B            |<----| DAC2, ladder (taps)  |
                                    +-----------------------+      +------------------+ dac +----------------------+
  clk, rstn --> clkgen: ph1 ph1e ph2 par ph1p0/1 ph2p0/1 rst ckq clk_d par_q          ^ vcm, vcmi, taps  |

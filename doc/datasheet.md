@@ -18,7 +18,7 @@ references of 1.0 V and 0.2 V.
 ```
             +--------+             +-----------------------+  I1  +------------------+  W  +----------------------+
  inp,inn -->| bootsw |------------>| dac1 (17 x 2 Cu)      |----->| biquad           |---->| W sampling switch    |--> d[14:0]
-            +--------+             | int1: ota + cf1       |      | ota, C1, C2I/Y,  |     | 15 latches           |
+            +--------+             | int1: ota + cf1       |      | ota2, C1, C2I/Y, |     | 15 latches           |
  vrefp,vrefn --------------------->| elemmux <- codes, cal |      | CfA/B            |<----| DAC2, ladder         |
                                    +-----------------------+      +------------------+     +----------------------+
  clk, rstn --> clkgen (phases, reset, clk_d, par_q)          hs --> bias (ib1, ib2)

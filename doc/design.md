@@ -25,6 +25,7 @@ drawn, and `make compare-drawings` matches each redrawn cell against its netlist
 |---|---|---|
 | bias | vdd vss hs ib1 ib2 | beta multiplier on rppd with a start-up leg that lets go; `ib1`, `ib2` sink the OTA1 and OTA2 reference currents; x4 legs switched by hs |
 | ota | vdd vss inp inn outp outn ib vcmo hs | one-stage OTA (source paper, section 4.1): PMOS input pair, NMOS loads with rppd local CMFB of R at hs 1 and about 2.4 R at hs 0, 1:1 output branches with cascodes, own output-CM loop to `vcmo` compensated by 95 fF from each output to its control node y |
+| ota2 | vdd vss inp inn outp outn ib vcmo hs | OTA2, the ota circuit at OTA2's current: local CMFB of 2 R (2.4 x 2 R at hs 0) and bias legs of two ib units, so its cascodes stay in saturation from 1.08 V at ff and 125 C |
 | bootsw | vdd vss in out en | bootstrapped input switch, one per side, on while `en` is high |
 | dac1 | vdd vss vrefp vrefn vcm vcmi busp busn sump sumn ph1e ph2 g2 g2b h1b rstb v0..v16 vb0..vb16 | 17 differential elements of one 102 fF cap_cmim unit per half, each unit its own instance, with their switches and the top-plate switches |
 | cf1 | vdd vss a b rst vr | Cf1 = 24 units between a (summing node) and b (output), reset switch from a to vr |
@@ -47,7 +48,7 @@ The levels above the leaf cells are hand-written SPICE in `spice/`.
 |---|---|---|
 | elemmux | 14 elemslice, 2 elemend, 13 chain stages, elemctl | vdd vss ph1 ph2 par rst lo0..lo14 cal0..cal15 g1 g2 g2b h1b rstb v0..v16 vb0..vb16 |
 | int1 | bootsw x2, elemmux, dac1, cf1 x2, tgate, ota | vdd vss inp inn vrefp vrefn vcm vcmi ib hs ph1 ph1e ph2 par rst lo0..lo14 cal0..cal15 i1p i1n |
-| biquad | ota, C1 (350 fF), C2I and C2Y (150 fF, one pair a parity), CfA and CfB (250 fF), passgates, seven inverters | vdd vss i1p i1n vcm vcmi ib hs ph1 ph1e ph2 ph1p0 ph1p1 ph2p0 ph2p1 rst dacp dacn wp wn |
+| biquad | ota2, C1 (350 fF), C2I and C2Y (150 fF, one pair a parity), CfA and CfB (250 fF), passgates, seven inverters | vdd vss i1p i1n vcm vcmi ib hs ph1 ph1e ph2 ph1p0 ph1p1 ph2p0 ph2p1 rst dacp dacn wp wn |
 | quantizer | ladder, W sampling switch, 15 latch, DAC2 (30 dac2 and four end switches) | vdd vss wp wn vrefp vrefn ckq vcm vcmi d0..d14 lo0..lo14 dacp dacn |
 | alongcal | clkgen, bias, int1, biquad, quantizer | vdd vss inp inn vrefp vrefn clk hs rstn cal0..cal15 d0..d14 par_q clk_d |
 
