@@ -1,4 +1,4 @@
-# Crossed corners: the quantizer path fails at three of eight
+# Crossed corners: every block row met after OTA2 was resized
 
 **What was run.** Each block's shortest bench at four corners that the specification's ranges
 allow but the locked corners do not hold, outside CI (`make crossed`, configuration
@@ -12,8 +12,20 @@ whole-core benches were not run there.
 | x_ss_bcs | ss | 1.08 V | 125 C | bcs |
 | x_ff_wcs | ff | 1.32 V | 125 C | wcs |
 
-Worst of the four corners and both speeds, from the runs of 2026-12-20 (build/crossed,
-build/crossed2 and build/crossed3):
+**What failed first.** The first `make crossed` (2026-12-20) met every row but bq_quant at hs 1
+in three corners. At x_ss_cold_hv the quantizer read 14 ones at W = +14.62 units, where 15 are
+right (the top latch 8.2 mV off). At x_ff_hot_lv and x_ss_bcs OTA2's DC gain fell to 46.5 and
+48.4 dB, W landed 4 to 5% short of the planned recursion, and with 9 and 11 of the 33 periods
+within 0.3 unit of a threshold the bench judged too few of them to print a figure.
+
+**Cause and fix.** Both came from OTA2, then the ota cell drawn for OTA1 on a third of its
+current: its cascode bias legs were too weak to keep M5 in saturation at 125 C
+(ota2-cascode-bias.md), and its output-CM loop let W's common mode fall 40 mV at full swing when
+cold, which the double-pair latches read as a threshold shift (ota2-output-cm-swing.md). OTA2
+is now the cell ota2, sized for its own current.
+
+**Result.** `make crossed` of 2026-12-21 (build/crossed.log), worst of the four corners and both
+speeds:
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -21,24 +33,15 @@ build/crossed2 and build/crossed3):
 | int1_settle_hs | at most 160 ns | 99.6 ns | x_ss_cold_hv | met |
 | int1_settle_ls | at most 640 ns | 360.7 ns | x_ss_cold_hv | met |
 | pm_ota1 | at least 60 deg | 65.8 deg | x_ff_wcs hs 1 | met |
-| pm_ota2 | at least 60 deg | 82.9 deg | x_ss_cold_hv hs 1 | met |
-| pm_cm1 | at least 60 deg | 77.1 deg | x_ss_cold_hv hs 0 | met |
-| pm_cm2 | at least 60 deg | 70.8 deg | x_ff_wcs hs 0 | met |
+| pm_ota2 | at least 60 deg | 72.9 deg | x_ff_wcs hs 1 | met |
+| pm_cm1 | at least 60 deg | 77.5 deg | x_ss_cold_hv hs 0 | met |
+| pm_cm2 | at least 60 deg | 76.6 deg | x_ff_hot_lv hs 0 | met |
 | bias_start | 0.95 to 1.05 | 1.0001 | x_ss_cold_hv hs 0 | met |
 | clk_contract | 0 | 0 | every corner | met |
-| bq_quant_ones | 0 | 1 wrong count; no figure at two corners | x_ss_cold_hv, x_ff_hot_lv, x_ss_bcs, all hs 1 | missed |
-| bq_quant_cm | at most 10 mV | 4.2 mV where judged | x_ff_hot_lv hs 0 | no figure at two corners |
+| bq_quant_ones | 0 | 0, 32 of 33 periods judged | every corner and speed | met |
+| bq_quant_cm | at most 10 mV | 4.45 mV | x_ff_hot_lv hs 0 | met |
 
-**What failed.** bq_quant at hs 1 in three corners.
-- x_ss_cold_hv: at W = +14.62 units the quantizer read 14 ones where 15 are right: the top latch
-  (threshold +14 units) missed by 0.62 unit, 8.2 mV. At -14.68 units the bottom latch was right.
-  This is the quantizer's systematic offset at the ladder's ends, the same budget that the
-  pending row `quantizer-offset` holds.
-- x_ff_hot_lv and x_ss_bcs: OTA2's DC gain falls to 46.5 and 48.4 dB (bq_loop's gain_db2), so W
-  lands short of the planned recursion and 11 and 9 of the 33 periods fall within 0.3 unit of a
-  threshold, where the bench does not judge them; with 24 or fewer periods judged it prints 1e6
-  for both figures.
-
-**Fix.** None yet. Both belong to the biquad and quantizer: OTA2's gain at a fast, hot, low
-supply corner, and the top latch's offset. The cases stand on the pending list
-(`crossed-corners`) and stay in `make crossed`; the locked corners are unchanged.
+W's common mode in bq_quant now stays between 0.581 and 0.623 V over the eight corners (four
+locked, four crossed) and both speeds, and W lands within 0.65 unit of the planned recursion
+(0.45 at tt; signoff sim of bq_quant at the eight corners, 2026-12-21).
+The crossed corners stay in `make crossed`; the locked corners are unchanged.
