@@ -129,10 +129,11 @@ def common_blocks(run, header, netlist):
 def speed_blocks(run, header, netlist, hs, caps):
     """Both OTAs and OTA1's noise in its ph2 network, and the first integrator's step."""
     c, _ = element_caps(caps)
-    out = blocks.run_deck(run, f"model_ota_hs{hs}.sp",
-                          blocks.ota_deck(header, netlist, hs, float(np.sum(c)),
-                                          float(np.mean(caps["cf1"])),
-                                          blocks.wire_load("int1", "sp")))
+    blocks.run_deck(run, f"model_ota_hs{hs}.sp", blocks.ota_curve_deck(header, netlist, hs))
+    out = blocks.run_deck(run, f"model_ota_noise_hs{hs}.sp",
+                          blocks.ota_noise_deck(header, netlist, hs, float(np.sum(c)),
+                                                float(np.mean(caps["cf1"])),
+                                                blocks.wire_load("int1", "sp")))
     ota = blocks.read_ota(run, out, hs)
     deck, times = blocks.step_deck(header, netlist, hs)
     blocks.run_deck(run, f"model_step_hs{hs}.sp", deck)

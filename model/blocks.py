@@ -215,13 +215,13 @@ def read_caps(run, out, names, times):
 # OTAs: static transfer (servo) and OTA1's noise in its ph2 network
 # =============================================================================
 
-def ota_deck(header, netlist, hs, cs_side, cf_side, cp_side):
+def ota_curve_deck(header, netlist, hs):
     """Both OTAs on the bias cell: each output forced by a servo through its input, swept over
-    the output range; OTA1 in its ph2 network for .noise (the method of ota1_ac)."""
-    fband = 20e3 if hs else 5e3
+    the output range. The sweep has a deck of its own: with OTA1's noise copies beside it, the
+    sweep's first point failed to converge on one die where an op of the same circuit did."""
     return f"""* model_ota
 *------------------------------------------------------------------------------
-* model_ota    OTA transfer curves and OTA1 noise, hs {hs}
+* model_ota    OTA transfer curves, hs {hs}
 *------------------------------------------------------------------------------
 .include {header}
 .include {netlist}
@@ -230,10 +230,6 @@ vhs   hs    0  {{{hs}*vdd}}
 vcm   vcm   0  0.6
 vcmi  vcmi  0  0.353
 xb    vdd 0 hs ib1 ib2 bias
-xb3   vdd 0 hs ib3 ib4 bias
-xd4   ib4 ib4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
-xb5   vdd 0 hs ib5 ib6 bias
-xd6   ib6 ib6 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 
 * servo: the input difference x = 2 (target - output), clamped to 0.1 V; the curve is read
 * from x and the output themselves, so the servo's own gain does not enter it
@@ -246,6 +242,36 @@ xo2   vdd 0 i2p i2n o2p o2n ib2 vcm hs ota2
 b2x   x2    0  v = max(-0.1, min(0.1, 2 * (v(vt) - v(o2p) + v(o2n))))
 b2p   i2p   0  v = v(vcmi) + 0.5 * v(x2)
 b2n   i2n   0  v = v(vcmi) - 0.5 * v(x2)
+
+.control
+set num_threads=1
+dc vt -0.9 0.9 0.01
+set wr_singlescale
+set wr_vecnames
+wrdata ota_hs{hs}.dat v(vt) v(o1p)-v(o1n) v(x1) v(o2p)-v(o2n) v(x2) (v(o1p)+v(o1n))/2 (v(o2p)+v(o2n))/2
+.endc
+.end
+"""
+
+
+def ota_noise_deck(header, netlist, hs, cs_side, cf_side, cp_side):
+    """OTA1 in its ph2 network, open at AC for its input noise in band (the method of ota1_ac)
+    and closed through Cf1 for the noise that ph2 samples."""
+    fband = 20e3 if hs else 5e3
+    return f"""* model_ota_noise
+*------------------------------------------------------------------------------
+* model_ota_noise    OTA1 noise in its ph2 network, hs {hs}
+*------------------------------------------------------------------------------
+.include {header}
+.include {netlist}
+vdd   vdd   0  {{vdd}}
+vhs   hs    0  {{{hs}*vdd}}
+vcm   vcm   0  0.6
+vcmi  vcmi  0  0.353
+xb3   vdd 0 hs ib3 ib4 bias
+xd4   ib4 ib4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
+xb5   vdd 0 hs ib5 ib6 bias
+xd6   ib6 ib6 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 
 * OTA1 with its ph2 load, open at AC, for its input-referred noise in band (as ota1_ac)
 xo3   vdd 0 np nn q3p q3n ib3 vcm hs ota
@@ -283,10 +309,6 @@ set num_threads=1
 op
 let cm3 = (v(q3p) + v(q3n)) / 2
 echo ota1_cm = $&cm3
-dc vt -0.9 0.9 0.01
-set wr_singlescale
-set wr_vecnames
-wrdata ota_hs{hs}.dat v(vt) v(o1p)-v(o1n) v(x1) v(o2p)-v(o2n) v(x2) (v(o1p)+v(o1n))/2 (v(o2p)+v(o2n))/2
 noise v(q3p, q3n) vacp dec 20 10 {fband:.6g}
 setplot noise1
 let fin = real(frequency)
@@ -299,7 +321,7 @@ while k < length(fin)
 end
 let vin_band = sqrt(real(acc))
 echo noise_in_band_v = $&vin_band
-setplot dc1
+setplot op1
 noise v(q4p, q4n) vg4 dec 10 {fband:.6g} 3e9
 setplot noise4
 let vout_total = onoise_total

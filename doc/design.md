@@ -139,7 +139,7 @@ Periods: hs 1: T = 390.625 ns (2.56 MHz); hs 0: T = 1562.5 ns (640 kHz).
 ## 9. Model
 
 The model (`model/`) is the command bench `model`. At each corner and mismatch seed it runs
-five short decks on the cells of that run, builds one die from them, and runs the loop of
+eight short decks on the cells of that run, builds one die from them, and runs the loop of
 architecture section 1 at both speeds with the engine's own arithmetic (`model/engine.py`) and
 the decimation filter. Each parameter is printed beside the figures, with the suffix of its
 speed. The decks are listed in the following table.
@@ -148,7 +148,8 @@ speed. The decks are listed in the following table.
 |---|---|---|
 | model_caps | dac1 into ideal integrators, one element a window; cf1 and the biquad's caps at AC | 17 element capacitances per half, Cf1, C1, C2 and CfA/B |
 | model_latch | ladder, taps buffered, 15 latches; seven single decisions | each latch's trip point against its threshold |
-| model_ota_hs1, _hs0 | both OTAs on the bias cell, output forced by a servo; OTA1 in its ph2 network | DC curve, gain and output limits of each OTA; OTA1's in-band input noise and its sampled thermal noise (estimates from .noise) |
+| model_ota_hs1, _hs0 | both OTAs on the bias cell, output forced by a servo | DC curve, gain and output limits of each OTA |
+| model_ota_noise_hs1, _hs0 | OTA1 in its ph2 network, open at AC and closed through Cf1 | OTA1's in-band input noise and its sampled thermal noise (estimates from .noise) |
 | model_step_hs1, _hs0 | bootsw, dac1, cf1, tgate, elemctl and ota on ideal phases: reset, preset, full-scale step | slew rate, time constant and delay of the first integrator |
 
 The loop solves each integrator by charge with the OTA's DC curve (finite gain as leakage,
