@@ -130,7 +130,7 @@ C {sg13g2_pr/rppd.sym} 960 300 1 0 {name=RA1 w=0.5u l=16.96u model=rppd body=vss
 C {sg13g2_pr/rppd.sym} 1050 300 1 0 {name=RA2 w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1190 300 1 0 {name=RB2 w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1280 300 1 0 {name=RB1 w=0.5u l=16.96u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R 9 kohm: gain at a third of OTA1's current; OTA2's ph1 margin has room} 940 230 0 0 0.15 0.15 {}
+T {R 9 kohm: gain at under half OTA1's current; OTA2's ph1 margin has room} 940 230 0 0 0.15 0.15 {}
 T {13 kohm more at hs 0 (2.4 R)} 940 245 0 0 0.15 0.15 {}
 N 900 300 930 300 {}
 N 990 300 1020 300 {}
@@ -323,7 +323,7 @@ C {sg13g2_pr/rppd.sym} 2900 420 0 0 {name=RDR1 w=0.5u l=80u model=rppd body=vss 
 C {sg13g2_pr/rppd.sym} 3100 420 0 0 {name=RDP w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3300 420 0 0 {name=RDN w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3500 420 0 0 {name=RDR2 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {41 kohm: sense stays linear to 0.15 V a side at -40 C} 3540 400 0 0 0.15 0.15 {}
+T {41 kohm: sense linear past 0.1 V a side at -40 C} 3540 400 0 0 0.15 0.15 {}
 N 2900 330 2900 390 {}
 N 3100 330 3100 390 {}
 N 3300 330 3300 390 {}

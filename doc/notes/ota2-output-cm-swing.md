@@ -15,9 +15,9 @@ latch_trip at x_ss_cold_hv with an ideal W moved the +14 latch by -3.4 mV at a W
 of 0.600 V, by 0.3 mV at 0.585 V and by +5.9 mV at 0.570 V (0.4 mV a millivolt; at 1.32 V the
 larger kick of the latch inputs shifts the best common mode 15 mV below vcm).
 
-**Fix.** In ota2 the sense degeneration is 41 kohm, so the pairs stay linear to about 0.15 V a
-side at -40 C, and the CM loop controls half of each output source (MCP 2 x MY, MFP 2 x MYF)
-instead of a quarter, so the doubled loop gain keeps the static error where it was. The same
+**Fix.** In ota2 the sense degeneration is 41 kohm, so the pairs stay linear past 0.1 V a side
+at -40 C, and the CM loop controls half of each output source (MCP 2 x MY, MFP 2 x MYF) instead
+of a quarter, so the doubled loop gain holds the static error within what it was. The same
 sweep gives an output common mode within -17.6 to +5.4 mV of vcm from 0 to 0.2 V differential
 at all eight corners (it still falls to -45 mV at 0.3 V, past full scale). bq_loop's CM margin
 stays 76.4 degrees or more. bq_quant then reads no wrong count at every locked and crossed
