@@ -215,6 +215,12 @@ def read_caps(run, out, names, times):
 # OTAs: static transfer (servo) and OTA1's noise in its ph2 network
 # =============================================================================
 
+def ota_rails(hs):
+    """Supply, speed pin and common-mode levels of the OTA decks."""
+    return (f"vdd   vdd   0  {{vdd}}\nvhs   hs    0  {{{hs}*vdd}}\n"
+            "vcm   vcm   0  0.6\nvcmi  vcmi  0  0.353\n")
+
+
 def ota_curve_deck(header, netlist, hs):
     """Both OTAs on the bias cell: each output forced by a servo through its input, swept over
     the output range. The sweep has a deck of its own: with OTA1's noise copies beside it, the
@@ -225,11 +231,7 @@ def ota_curve_deck(header, netlist, hs):
 *------------------------------------------------------------------------------
 .include {header}
 .include {netlist}
-vdd   vdd   0  {{vdd}}
-vhs   hs    0  {{{hs}*vdd}}
-vcm   vcm   0  0.6
-vcmi  vcmi  0  0.353
-xb    vdd 0 hs ib1 ib2 bias
+{ota_rails(hs)}xb    vdd 0 hs ib1 ib2 bias
 
 * servo: the input difference x = 2 (target - output), clamped to 0.1 V; the curve is read
 * from x and the output themselves, so the servo's own gain does not enter it
@@ -264,11 +266,7 @@ def ota_noise_deck(header, netlist, hs, cs_side, cf_side, cp_side):
 *------------------------------------------------------------------------------
 .include {header}
 .include {netlist}
-vdd   vdd   0  {{vdd}}
-vhs   hs    0  {{{hs}*vdd}}
-vcm   vcm   0  0.6
-vcmi  vcmi  0  0.353
-xb3   vdd 0 hs ib3 ib4 bias
+{ota_rails(hs)}xb3   vdd 0 hs ib3 ib4 bias
 xd4   ib4 ib4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
 xb5   vdd 0 hs ib5 ib6 bias
 xd6   ib6 ib6 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4
