@@ -39,12 +39,12 @@ clocking, element rule, wire loads, model, engine) is `doc/design.md`.
 
 ## Results
 
-From the CI run of 2026-12-20, 16:46 UTC (`.ci/run` in a fresh clone with an empty HOME,
+From the CI run of 2026-12-21, 06:55 UTC (`.ci/run` in a fresh clone with an empty HOME,
 `signoff run signoff/alongcal.toml` after the drawn cells' own configurations). The first
-integrator's ota, dac1 and cf1 are simulated from their extracted layouts, every other cell from
-its schematic with the wire-load estimates of the implementation contract. "Worst" is the worst
-of the four corners (tt; ss_hot, 1.08 V, 125 C; ss_cold, 1.08 V, -40 C; ff_hot, 1.32 V, 125 C),
-both speeds, and for the model 20 mismatch seeds each.
+integrator's ota, dac1 and cf1 are simulated from their extracted layouts, every other cell (OTA2,
+the cell ota2, among them) from its schematic with the wire-load estimates of the implementation
+contract. "Worst" is the worst of the four corners (tt; ss_hot, 1.08 V, 125 C; ss_cold, 1.08 V,
+-40 C; ff_hot, 1.32 V, 125 C), both speeds, and for the model 20 mismatch seeds each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,13 +52,13 @@ both speeds, and for the model 20 mismatch seeds each.
 | First integrator settling, high speed, extracted | at most 160 | 116.5 | ns | ss_hot hs=1 | 71.7 | 116.5 | met |
 | First integrator settling, low speed, extracted | at most 640 | 499.2 | ns | ss_cold hs=0 | 186.3 | 499.2 | met |
 | OTA1 phase margin, both phases | at least 60 | 65.31 | deg | ss_cold hs=1 | 65.31 | 76.11 | met |
-| OTA2 phase margin, both phases | at least 60 | 83.23 | deg | ss_cold hs=1 | 83.23 | 86.39 | met |
+| OTA2 phase margin, both phases | at least 60 | 73.45 | deg | ff_hot hs=1 | 73.45 | 82.01 | met |
 | OTA1 output common-mode loop phase margin | at least 60 | 77.80 | deg | tt hs=0 | 77.80 | 80.30 | met |
-| OTA2 output common-mode loop phase margin | at least 60 | 71.30 | deg | ff_hot hs=0 | 71.30 | 74.28 | met |
+| OTA2 output common-mode loop phase margin | at least 60 | 76.35 | deg | ff_hot hs=0 | 76.35 | 89.60 | met |
 | Bias start-up ratio | 0.95 to 1.05 | 1.0001 | ratio | ss_cold hs=0 | 1 | 1.0001 | met |
-| SNDR, 20 kHz band, calibrated (model) | at least 78 | 76.39 | dB | ff_hot seed 12 | 76.39 | 80.80 | missed, pending |
-| SFDR, 20 kHz band, calibrated (model) | at least 84 | 88.46 | dB | ff_hot seed 12 | 88.46 | 97.91 | met |
-| SFDR, 20 kHz band, uncalibrated (model) | printed | | dB | | 72.95 | 90.95 | printed |
+| SNDR, 20 kHz band, calibrated (model) | at least 78 | 76.27 | dB | ff_hot seed 16 | 76.27 | 80.95 | missed, pending |
+| SFDR, 20 kHz band, calibrated (model) | at least 84 | 87.17 | dB | ff_hot seed 16 | 87.17 | 96.98 | met |
+| SFDR, 20 kHz band, uncalibrated (model) | printed | | dB | | 72.98 | 90.42 | printed |
 | Calibration engine against the model, every output (Icarus) | 0 | 0 | count | | | | met |
 | Calibration engine, unknown outputs after reset | 0 | 0 | count | | | | met |
 | Calibration engine, routing violations | 0 | 0 | count | | | | met |
@@ -69,63 +69,61 @@ both speeds, and for the model 20 mismatch seeds each.
 | Power at typical, low speed | at most 0.15 | | mW | | | | not measured, as above |
 | fs/2 estimate of a 5% element against the model | at most 0.5 | | %unit | | | | not measured, as above |
 | Biquad driving the real quantizer: ones against the ideal (project row) | 0 | 0 | count | every corner | 0 | 0 | met |
-| Biquad driving the real quantizer: W common-mode move (project row) | at most 10 | 3.82 | mV | ss_hot hs=0 | 2.82 | 3.82 | met |
+| Biquad driving the real quantizer: W common-mode move (project row) | at most 10 | 4.19 | mV | ss_cold hs=0 | 3.11 | 4.19 | met |
 | clkgen against its contract (project row) | 0 | 0 | count | every corner | 0 | 0 | met |
 | DAC1 element charge before calibration, 20 seeds, tt (project row) | at most 1 | 0.271 | % | seed 11 | 0.106 | 0.271 | met |
 | OTA1 input offset, 20 seeds, tt (project row) | at most 5 | 3.30 | mV | hs=0 seed 20 | | | met |
 | Recovery from 0.9 FS to 0.5 FS (project row) | at least 1 | | flag | | | | not measured, as above |
 
-The stretch rows of the same run: SNDR in the 5 kHz band 76.10 to 80.50 dB against 81 (missed),
-SFDR after calibration in the 20 kHz band 88.46 to 97.91 dB against 90 (2 of 80 samples under),
-in the 5 kHz band 91.79 to 97.22 dB against 90 (met). Every drawn cell's configuration ended
+The stretch rows of the same run: SNDR in the 5 kHz band 76.00 to 80.60 dB against 81 (missed),
+SFDR after calibration in the 20 kHz band 87.17 to 96.98 dB against 90 (4 of 80 samples under),
+in the 5 kHz band 91.83 to 97.23 dB against 90 (met). Every drawn cell's configuration ended
 SIGNOFF PASS in the same CI run (ota_gain, dac1_elem, cf1_ratio with its layout fault).
 
-The whole modulator's loop works on transistors. Five of the six 64-period stand-in runs
-(mod_dc_short, tt) reached their end in that CI run, each with the exact mean code:
+The whole modulator's loop works on transistors. Three of the six 64-period stand-in runs
+(mod_dc_short, tt) reached their end in that CI run:
 
 | case | mean code | against | error | power |
 |---|---|---|---|---|
-| hs 1, xin -0.5 | -7.500 | -7.5 | 0.00 %FS | 0.2046 mW |
-| hs 1, xin 0 | 0.000 | 0 | 0.00 %FS | 0.2030 mW |
-| hs 1, xin +0.5 | +7.500 | +7.5 | 0.00 %FS | 0.2008 mW |
-| hs 0, xin -0.5 | -7.500 | -7.5 | 0.00 %FS | 0.0626 mW |
-| hs 0, xin 0 | 0.000 | 0 | 0.00 %FS | 0.0623 mW |
+| hs 1, xin -0.5 | -7.500 | -7.5 | 0.00 %FS | 0.2064 mW |
+| hs 0, xin -0.5 | -7.458 | -7.5 | 0.28 %FS | 0.0637 mW |
+| hs 0, xin 0 | 0.000 | 0 | 0.00 %FS | 0.0633 mW |
 
-The sixth (hs 0, xin +0.5) stopped in ngspice at 13.3 us. The 221-period mod_dc runs, cal_tone
-and recovery stopped in ngspice or were cut at their 10 minutes (5 since); at about 12.6 s a period with
-eight runs at once (`rusage` of the hs 1, xin +0.5 stand-in: 68 periods, 12,656 accepted and
-1,952 rejected timepoints, 68,987 Newton iterations, 860 s) a full mod_dc run would need 46
-minutes, so those rows stand pending (`doc/notes/whole-core-solver.md`). The whole core has
-1,104 MOS, 73 rppd and 140 cap_cmim on its schematics (`tools/devcount.py alongcal`).
+The other three stopped in ngspice with 'timestep too small' (hs 1, xin 0 at 9.2 us; hs 1,
+xin +0.5 at 11.7 us; hs 0, xin +0.5 at 103.9 us). Which runs stop changes from run to run of
+the same netlist: in the CI run of 2026-12-21, 04:41 UTC, of the same circuit, hs 1 xin +0.5,
+hs 0 xin 0 and hs 0 xin +0.5 reached their end (0.28, 0.00 and 0.28 %FS) and hs 1 xin 0 stopped
+at 4.3 us. The 221-period mod_dc runs, cal_tone and recovery stopped in ngspice or were cut at
+their 5 minutes; at about 17 s a period with eight runs at once (`rusage` of the hs 1, xin -0.5
+stand-in: 68 periods, 12,939 accepted and 1,926 rejected timepoints, 70,643 Newton iterations,
+1,171 s) a full mod_dc run would need about an hour, so those rows stand pending
+(`doc/notes/whole-core-solver.md`). The whole core has 1,104 MOS, 73 rppd and 140 cap_cmim on
+its schematics (`tools/devcount.py alongcal`).
 
 Run times in the same CI run (wall time of one run from its folder's files; signoff runs eight
 at a time):
 
 | bench | runs | longest | median |
 |---|---|---|---|
-| ota1_ac | 8 | under 1 s | under 1 s |
-| int1_loop | 8 | 6 s | 5 s |
-| bq_loop | 8 | 9 s | 7 s |
-| bias_ramp | 8 | 23 s | 22 s |
-| int1_step | 8 | 60 s | 49 s |
+| ota1_ac | 8 | 2 s | 1 s |
+| int1_loop | 8 | 8 s | 6 s |
+| bq_loop | 8 | 12 s | 9 s |
+| bias_ramp | 8 | 27 s | 26 s |
+| int1_step | 8 | 100 s | 81 s |
 | kit | 4 | under 1 s | under 1 s |
-| clk_dev | 4 | 194 s | 161 s |
-| bq_quant | 8 | 265 s | 241 s |
-| ota1_dc | 40 | under 1 s | under 1 s |
-| dac1_charge | 20 | 74 s | 34 s |
-| model | 80 | 191 s | 53 s |
-| engine_tb | 1 | 72 s | 72 s |
-| mod_dc_short | 6 | 926 s | 881 s |
-| mod_dc, cal_tone, recovery | 29 | cut at 10 minutes (5 since) | |
+| clk_dev | 4 | 223 s | 213 s |
+| bq_quant | 8 | 369 s | 328 s |
+| ota1_dc | 40 | 1 s | 1 s |
+| dac1_charge | 20 | 109 s | 53 s |
+| model | 80 | 101 s | 89 s |
+| engine_tb | 1 | 94 s | 94 s |
+| mod_dc_short | 6 | 1,255 s | 1,149 s |
+| mod_dc, cal_tone, recovery | 29 | stopped in ngspice or cut at 5 minutes | |
 
-The engine's flow ran beside the tests before the sign-off run and took about 6 minutes on all
-cores. The spec check took 3,709 s. Four of the five planted faults (no_startup, par_delay,
-half_cf1, demod_sign) failed their rows, as they must. The fifth, dac1_element_large, was then
-aimed at the model's sfdr row, which signoff reran one sample at a time: its first 31 of 80
-samples all failed (sfdr 44 dB at tt, seed 1), and the run was stopped at 18:18 UTC because it
-would have taken the CI run past two hours. The fault now fails the row dac1_mismatch (signoff's fault
-run in a fresh clone of the final tree: 20 of 20 samples at 18.7 to 19.0 %, against 1 %), and
-the whole-core runs are cut at 5 minutes; that final tree has not had a complete CI run.
+The engine's flow ran beside the tests before the sign-off run. The spec check took 3,423 s
+and ended OPEN, 19 of 25 items passed, every failing row on the pending list. All five planted
+faults (no_startup, par_delay, half_cf1, demod_sign, dac1_element_large) failed their rows
+(1,344 s), the verdict was SIGNOFF OPEN, and `.ci/run` took 92 minutes in all.
 
 ## Use
 
@@ -139,7 +137,8 @@ kit under `$PDK_ROOT`. signoff's last line is its verdict: only
     make flow     # the calibration engine through the kit's stock OpenROAD flow (minutes); make test runs it
     make test     # the tests, the drawn cells' sign-off and the whole sign-off run (what CI runs)
 
-Outside CI: `make crossed` runs each block's shortest bench at the crossed corners,
+Outside CI: `make crossed` runs each block's shortest bench at the crossed corners (every row
+met there in its run of 2026-12-21, `doc/notes/crossed-corners.md`),
 `make mismatch` the latches' offsets over 20 seeds, `make compare-drawings` matches the redrawn cells against their netlists as signed off, and
 `make pictures` redraws the layout pictures.
 

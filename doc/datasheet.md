@@ -65,12 +65,12 @@ from the first integrator extracted from its layout.
 <!-- electrical table: written by tools/datasheet.py -->
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| SNDR | hs 1, -3 dBFS, 20 kHz band, calibrated | 76.387 | 78.666 | 80.804 | at least 78 | dB | model |
-| SFDR | hs 1, -3 dBFS, 20 kHz band, calibrated | 88.462 | 94.391 | 97.912 | at least 84 | dB | model |
-| SFDR, uncalibrated | hs 1, -3 dBFS, 20 kHz band | 72.953 | 81.531 | 90.946 | printed | dB | model |
-| SNDR | hs 0, -3 dBFS, 5 kHz band, calibrated | 76.099 | 78.446 | 80.504 | at least 81 | dB | model |
-| SFDR | hs 0, -3 dBFS, 5 kHz band, calibrated | 91.794 | 94.311 | 97.22 | at least 90 | dB | model |
-| SFDR, uncalibrated | hs 0, -3 dBFS, 5 kHz band | 72.832 | 81.307 | 90.868 | printed | dB | model |
+| SNDR | hs 1, -3 dBFS, 20 kHz band, calibrated | 76.271 | 78.676 | 80.945 | at least 78 | dB | model |
+| SFDR | hs 1, -3 dBFS, 20 kHz band, calibrated | 87.165 | 94.329 | 96.979 | at least 84 | dB | model |
+| SFDR, uncalibrated | hs 1, -3 dBFS, 20 kHz band | 72.979 | 81.552 | 90.418 | printed | dB | model |
+| SNDR | hs 0, -3 dBFS, 5 kHz band, calibrated | 76.001 | 78.418 | 80.597 | at least 81 | dB | model |
+| SFDR | hs 0, -3 dBFS, 5 kHz band, calibrated | 91.832 | 94.34 | 97.228 | at least 90 | dB | model |
+| SFDR, uncalibrated | hs 0, -3 dBFS, 5 kHz band | 72.846 | 81.312 | 91.763 | printed | dB | model |
 | DC error, 200 codes | DC input -0.5, 0, +0.5 FS, both speeds | not measured | not measured | not measured | at most 1 | %FS | transistors, ota, dac1 and cf1 extracted |
 | DC error, 48 codes | as above, typical only | not measured | not measured | not measured | at most 1 | %FS | transistors, ota, dac1 and cf1 extracted |
 | Power | hs 1, typical, supply and references | not measured | not measured | not measured | at most 0.3 | mW | transistors, ota, dac1 and cf1 extracted |
@@ -78,15 +78,15 @@ from the first integrator extracted from its layout.
 | Power, 48 periods | both speeds, typical | not measured | not measured | not measured | printed | mW | transistors, ota, dac1 and cf1 extracted |
 | fs/2 estimate against the model | hs 1, element under calibration 5 % large | not measured | not measured | not measured | at most 0.5 | %unit | transistors, ota, dac1 and cf1 extracted |
 | OTA1 DC gain | both speeds, Cf1 and DAC1 load | 56.517 | 61.833 | 64.742 | at least 50 | dB | transistors, ota, dac1 and cf1 extracted |
-| First integrator settling to 0.05 % | hs 1, full-scale DAC step | 71.717 | 83.232 | 116.47 | at most 160 | ns | transistors, ota, dac1 and cf1 extracted |
-| First integrator settling to 0.05 % | hs 0, full-scale DAC step | 186.34 | 283.53 | 499.22 | at most 640 | ns | transistors, ota, dac1 and cf1 extracted |
+| First integrator settling to 0.05 % | hs 1, full-scale DAC step | 71.711 | 83.232 | 116.46 | at most 160 | ns | transistors, ota, dac1 and cf1 extracted |
+| First integrator settling to 0.05 % | hs 0, full-scale DAC step | 186.35 | 283.53 | 499.21 | at most 640 | ns | transistors, ota, dac1 and cf1 extracted |
 | OTA1 phase margin | both speeds, ph1 and ph2 | 65.308 | 70.399 | 76.112 | at least 60 | deg | transistors, ota, dac1 and cf1 extracted |
-| OTA2 phase margin | both speeds, ph1 and ph2 | 83.232 | 84.341 | 86.393 | at least 60 | deg | transistors, ota, dac1 and cf1 extracted |
+| OTA2 phase margin | both speeds, ph1 and ph2 | 73.45 | 77.211 | 82.013 | at least 60 | deg | transistors, ota, dac1 and cf1 extracted |
 | OTA1 output common-mode loop phase margin | both speeds, ph1 and ph2 | 77.801 | 78.477 | 80.302 | at least 60 | deg | transistors, ota, dac1 and cf1 extracted |
-| OTA2 output common-mode loop phase margin | both speeds, ph1 and ph2 | 71.296 | 72.12 | 74.277 | at least 60 | deg | transistors, ota, dac1 and cf1 extracted |
+| OTA2 output common-mode loop phase margin | both speeds, ph1 and ph2 | 76.354 | 82.268 | 89.601 | at least 60 | deg | transistors, ota, dac1 and cf1 extracted |
 | Bias start-up ratio | 1 us and 1 ms supply ramps | 1 | 1 | 1.0001 | 0.95 to 1.05 | ratio | transistors, ota, dac1 and cf1 extracted |
 
-Figures from the CI run of 2026-12-20, 16:46 UTC; min and max over every corner, speed and input the row names, typ the mean at tt. A figure marked not measured stands on the pending list with its reason.
+Figures from the CI run of 2026-12-21, 06:55 UTC; min and max over every corner, speed and input the row names, typ the mean at tt. A figure marked not measured stands on the pending list with its reason.
 <!-- end of electrical table -->
 
 ## 5. Calibration
@@ -134,10 +134,10 @@ section 4); a design run of the same flow gave 9,577 cells and 0.122 mm2.
 
 ## 7. Power
 
-Power is drawn from the supply and both references. At typical, the 64-period whole-core runs of
-the CI run of 2026-12-20, 16:46 UTC, read 0.201 to 0.205 mW at hs high and 0.062 to 0.063 mW at
-hs low, against limits of 0.3 and 0.15 mW; the 221-period runs of the power rows did not reach
-their end (section 4).
+Power is drawn from the supply and both references. At typical, the 64-period whole-core runs
+that reached their end in the CI run named in section 4 read 0.206 mW at hs high (one run) and
+0.063 to 0.064 mW at hs low (two runs), against limits of 0.3 and 0.15 mW; the 221-period runs
+of the power rows did not reach their end (section 4).
 
 ## 8. Layout of the first integrator
 
