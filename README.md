@@ -90,10 +90,10 @@ The whole modulator's loop works on transistors. Three of the six 64-period stan
 | hs 0, xin 0 | 0.000 | 0 | 0.00 %FS | 0.0633 mW |
 
 The other three stopped in ngspice with 'timestep too small' (hs 1, xin 0 at 9.2 us; hs 1,
-xin +0.5 at 11.7 us; hs 0, xin +0.5 at 103.9 us). Which runs stop changes from run to run of
-the same netlist: in the CI run of 2026-12-21, 04:41 UTC, of the same circuit, hs 1 xin +0.5,
-hs 0 xin 0 and hs 0 xin +0.5 reached their end (0.28, 0.00 and 0.28 %FS) and hs 1 xin 0 stopped
-at 4.3 us. The 221-period mod_dc runs, cal_tone and recovery stopped in ngspice or were cut at
+xin +0.5 at 11.7 us; hs 0, xin +0.5 at 103.9 us). Which runs stop changes from build to build
+of the same circuit, because Magic writes the extracted ota's elements in another order each
+time: in the CI run of 2026-12-21, 04:41 UTC, hs 1 xin +0.5, hs 0 xin 0 and hs 0 xin +0.5
+reached their end (0.28, 0.00 and 0.28 %FS) and hs 1 xin 0 stopped at 4.3 us. The 221-period mod_dc runs, cal_tone and recovery stopped in ngspice or were cut at
 their 5 minutes; at about 17 s a period with eight runs at once (`rusage` of the hs 1, xin -0.5
 stand-in: 68 periods, 12,939 accepted and 1,926 rejected timepoints, 70,643 Newton iterations,
 1,171 s) a full mod_dc run would need about an hour, so those rows stand pending

@@ -80,3 +80,11 @@ the next things to try.
 **Cost.** About 6 s a period at tt and at ss_hot, hs 1 (about 180 accepted and 25 rejected
 points and 950 Newton iterations a period, 5 to 7 ms an iteration with several runs at once),
 against the review's 3 s.
+
+**Order of the extracted elements.** Two CI runs of 2026-12-21 (04:41 and 06:55 UTC) simulated
+the same circuit, but Magic wrote the extracted ota's capacitors in another order and under
+other internal node names in each build (the same elements: the sorted lists agree). The stops
+moved with it: mod_dc_short at tt, hs 1, xin 0 stopped at 4.3 us in one run and at 9.2 us in the
+other, and a different three of its six cases reached their end in each. A stop is repeatable
+for one netlist text, not for one circuit; a build that writes the extraction in a fixed order
+would make the stops repeatable from build to build.
