@@ -13,7 +13,7 @@ Every block of the modulator is on transistors, the first integrator's OTA, feed
 feedback capacitor are drawn in Magic and simulated from their extracted layouts, the Python
 model gives SNDR and SFDR at every corner over 20 mismatch seeds, and the SystemVerilog
 calibration engine passes its bench and closes timing through the kit's stock OpenROAD flow.
-The whole modulator runs its loop on transistors, but its long runs stop at random in the
+The whole modulator runs its loop on transistors, but its long runs stop in the
 machine's ngspice, so the whole-core rows stand on the pending list with a 'tool:' reason and a
 64-period run stands in at typical. SNDR misses its 78 dB by up to 1.7 dB, set by OTA1's sampled
 thermal noise. The datasheet is `doc/datasheet.md`; what is not met or not built is in
